@@ -2,6 +2,7 @@ kahu-charge inject: codes 1 to 7 on the injection units, each read against a sen
 
 .include $ROOT/circuits/kahu_csa.spice
 .include $ROOT/benches/kahu_env.spice
+.include $ROOT/benches/kahu_dut.spice
 .include $ROOT/benches/kahu_sensor.spice
 
 * schedule

@@ -1,4 +1,4 @@
-* kahu_env: supply, references, loads and pin drivers around kahu_csa
+* kahu_env: supply, references, loads and pin drivers around the amplifier
 
 VDD vdd 0 {vdd}
 * supply of the IP alone, apart from the pin drivers
@@ -26,5 +26,3 @@ XDRIVETRIM1 drive_trim1 0 0 vdd vdd trim1 sky130_fd_sc_hd__inv_2
 XDRIVETRIM2 drive_trim2 0 0 vdd vdd trim2 sky130_fd_sc_hd__inv_2
 XDRIVERST drive_rst 0 0 vdd vdd rst sky130_fd_sc_hd__inv_2
 XDRIVEATB drive_atb_en 0 0 vdd vdd atb_en sky130_fd_sc_hd__inv_2
-
-XDUT vdd_ip 0 in vref out ibias vtest test_en inj0 inj1 inj2 trim0 trim1 trim2 rst atb_en atb kahu_csa

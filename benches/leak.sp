@@ -1,6 +1,7 @@
 * kahu leak: baseline and gain with 300 pA of sensor leakage
 .include $ROOT/circuits/kahu_csa.spice
 .include $ROOT/benches/kahu_env.spice
+.include $ROOT/benches/kahu_dut.spice
 
 * sensor with its leakage, 30 fC at 3 us
 CDET in vref 10p

@@ -1,6 +1,7 @@
 * kahu linearity: 10 to 60 fC at the trimmed code
 .include $ROOT/circuits/kahu_csa.spice
 .include $ROOT/benches/kahu_env.spice
+.include $ROOT/benches/kahu_dut.spice
 
 * sensor, 10 ns charge pulse pulled out of IN at 3 us
 CDET in vref 10p
@@ -30,7 +31,10 @@ tran 1n 4.5u
 meas tran base4 avg v(out) from=2.8u to=2.99u
 meas tran peak4 max v(out) from=3u to=4.5u
 let cf4 = 30e-15/(peak4 - base4)
-let code = floor(4 + (200e-15 - cf4)/10e-15 + 0.5)
+* The real trim step is 8.2 fF at cap low and 12.2 fF at cap high, so the
+* nominal 10 fF is scaled by the measured code-4 capacitance.
+let trim_step = 10e-15*cf4/200e-15
+let code = floor(4 + (200e-15 - cf4)/trim_step + 0.5)
 if code < 0
   let code = 0
 end

@@ -8,7 +8,11 @@
 CDET in vref {cdet}
 ISENSOR in vref pulse(0 3u 3u 1n 1n 9n 1)
 
-* current half of the probe, the voltage half is VLOOP inside kahu_csa
+* amplifier with its follower output opened for the probe
+XDUT vdd_ip 0 in vref follow out ibias vtest test_en inj0 inj1 inj2 trim0 trim1 trim2 rst atb_en atb kahu_amplifier
+
+* Tian's probe, a voltage source in the join and a current source into OUT
+VLOOP follow out dc 0 ac 0
 IPROBE 0 out dc 0 ac 0
 
 * static pins, trim code 4 for the calibration pulse
@@ -25,7 +29,7 @@ VDRIVEATB drive_atb_en 0 {vdd*(1-atb)}
 * RST is applied after the calibration pulse
 .csparam reset_drive = {vdd*(1-rst)}
 
-.save v(out) v(vdd) v(xdut.follow) i(v.xdut.vloop)
+.save v(out) v(vdd) v(follow) i(vloop)
 
 .control
 set num_threads=1
@@ -43,7 +47,10 @@ tran 1n 4.5u
 meas tran base4 avg v(out) from=2.8u to=2.99u
 meas tran peak4 max v(out) from=3u to=4.5u
 let cf4 = 30e-15/(peak4 - base4)
-let code = floor(4 + (200e-15 - cf4)/10e-15 + 0.5)
+* The real trim step is 8.2 fF at cap low and 12.2 fF at cap high, so the
+* nominal 10 fF is scaled by the measured code-4 capacitance.
+let trim_step = 10e-15*cf4/200e-15
+let code = floor(4 + (200e-15 - cf4)/trim_step + 0.5)
 if code < 0
   let code = 0
 end
@@ -67,17 +74,17 @@ alter cdet = $sensor
 alter vdriverst dc = $&reset_drive
 alter isensor dc = 0
 alter @isensor[pulse] = [ 0 0 3u 1n 1n 9n 1 ]
-alter v.xdut.vloop ac = 1
+alter vloop ac = 1
 ac dec 40 100 1g
 set voltage_run = $curplot
-alter v.xdut.vloop ac = 0
+alter vloop ac = 0
 alter iprobe ac = 1
 ac dec 40 100 1g
 set current_run = $curplot
 
 * Middlebrook's combination of the two injections
-let tv = -{$voltage_run}.v(xdut.follow)/{$voltage_run}.v(out)
-let ti = -i(v.xdut.vloop)/(1 + i(v.xdut.vloop))
+let tv = -{$voltage_run}.v(follow)/{$voltage_run}.v(out)
+let ti = -i(vloop)/(1 + i(vloop))
 let loop = (tv*ti - 1)/(tv + ti + 2)
 let loop_db = db(loop)
 let loop_phase = 180/pi*cph(loop)

@@ -1,6 +1,7 @@
 * kahu noise: output noise and the complex transfer for ENC
 .include $ROOT/circuits/kahu_csa.spice
 .include $ROOT/benches/kahu_env.spice
+.include $ROOT/benches/kahu_dut.spice
 
 * sensor, no leakage, and the unit AC charge source pulling out of IN
 CDET in vref 10p

@@ -1,6 +1,7 @@
 * kahu power: quiescent supply power at idle
 .include $ROOT/circuits/kahu_csa.spice
 .include $ROOT/benches/kahu_env.spice
+.include $ROOT/benches/kahu_dut.spice
 
 CDET in vref 10p
 

@@ -1,6 +1,7 @@
 * kahu pulse: 30 fC with the trim procedure, gain, rise and overshoot
 .include $ROOT/circuits/kahu_csa.spice
 .include $ROOT/benches/kahu_env.spice
+.include $ROOT/benches/kahu_dut.spice
 
 .param charge=30f
 
@@ -41,7 +42,10 @@ linearize v(out)
 meas tran base4 avg v(out) from=2.8u to=2.99u
 meas tran peak4 max v(out) from=3u to=4.5u
 let cf4 = 30e-15/(peak4 - base4)
-let code = floor(4 + (200e-15 - cf4)/10e-15 + 0.5)
+* The real trim step is 8.2 fF at cap low and 12.2 fF at cap high, so the
+* nominal 10 fF is scaled by the measured code-4 capacitance.
+let trim_step = 10e-15*cf4/200e-15
+let code = floor(4 + (200e-15 - cf4)/trim_step + 0.5)
 if code < 0
   let code = 0
 end
@@ -85,6 +89,13 @@ let excess = (peak - line)/step*100
 
 let gain = step/30e-15*1e-12
 let rise = (t90 - t10)*1e9
+
+* Isat from the tail, where Mf is saturated and OUT falls as Isat/Cf
+let isat = -slope*30e-15/step*1e9
+if isat <= 0
+  echo "Error: OUT does not decay after the pulse"
+  quit 1
+end
 echo "decay slope $&slope V/s, peak excess over the tail line $&excess %"
 if excess < 0
   let excess = 0
@@ -93,5 +104,6 @@ echo "gain_mv_fc = $&gain"
 echo "rise_ns = $&rise"
 echo "overshoot_pct = $&excess"
 echo "trim_code = $code"
+echo "isat_na = $&isat"
 .endc
 .end

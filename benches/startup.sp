@@ -41,7 +41,7 @@ VDRIVEATB drive_atb_en vdd 0
 * RST asserted through the ramp and until 30 us, or never with reset_hold = 0
 VDRIVERST drive_rst 0 dc {vdd} pwl(0 0 10u {vdd*(1-reset_hold)} 30u {vdd*(1-reset_hold)} 30.01u {vdd})
 
-XDUT vdd_ip 0 in vref out ibias vtest test_en inj0 inj1 inj2 trim0 trim1 trim2 rst atb_en atb kahu_csa
+XDUT vdd_ip 0 in vref out out ibias vtest test_en inj0 inj1 inj2 trim0 trim1 trim2 rst atb_en atb kahu_amplifier
 
 .save v(out) v(xdut.irep)
 

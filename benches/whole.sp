@@ -2,6 +2,7 @@ kahu-charge whole circuit through the test sequence
 
 .include $ROOT/circuits/kahu_csa.spice
 .include $ROOT/benches/kahu_env.spice
+.include $ROOT/benches/kahu_dut.spice
 .include $ROOT/benches/kahu_sensor.spice
 
 * schedule

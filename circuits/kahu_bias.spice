@@ -1,51 +1,114 @@
 * kahu_bias: IBIAS mirrors, cascode lines, replica feed
 
-.subckt kahu_bias VDD VSS IBIAS VBP VBN VBNC VBPC VBNF IREP
+.subckt kahu_bias VDD VSS IBIAS RST VBP VBN VBNC VBPC VBNF IREP
 
 * reference diode, 10 uA drawn out of IBIAS
 * L = 2 keeps Vov near 0.25 V so the stage-2 load has headroom at 1.62 V
 XPREF IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* VBP line filter, 140 kohm and 3.4 pF put the corner near 330 Hz
-XRBP IBIAS VBP VSS sky130_fd_pr__res_high_po w=0.35 l=140
-XCBP VDD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* VBP line filter, 1 Mohm and 27 pF put the corner near 6 kHz
+* The tail's current noise reaches IN through the input pair's gate
+* capacitance now that the pair's well sits on the tail, so this line must be
+* quiet inside the shaper's band. Eight 20/20 units, the largest MOS
+* capacitor that the kit's models cover.
+XRBP IBIAS VBP VSS sky130_fd_pr__res_high_po w=0.35 l=1075
+XCBP1 VDD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCBP2 VDD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCBP3 VDD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCBP4 VDD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCBP5 VDD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCBP6 VDD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCBP7 VDD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCBP8 VDD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * 10 uA into the sink diode
 XPN VBN_RAW VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * one 10 uA unit of the stage-1 sinks (198/8 carries 400 uA)
-XNDIODE VBN_RAW VBN_RAW VSS VSS sky130_fd_pr__nfet_01v8 w=4.95 l=8 ad=1.44 as=1.44 pd=10.5 ps=10.5
+XNDIODE VBN_RAW VBN_RAW VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=8 ad=2.175 as=2.175 pd=15.58 ps=15.58
 
-* VBN filter, the sinks' gate line sets most of the bias noise
-XRBN VBN_RAW VBN VSS sky130_fd_pr__res_high_po w=0.35 l=140
-XCBN VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* VBN line filter, corner near 6 kHz as for VBP
+XRBN VBN_RAW VBN VSS sky130_fd_pr__res_high_po w=0.35 l=1075
+XCBN1 VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCBN2 VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCBN3 VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCBN4 VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCBN5 VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCBN6 VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCBN7 VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCBN8 VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * NMOS cascode line, weak diode puts the folding nodes near 0.4 V
 XPNC VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XNCASC VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=2.4 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XNCASC VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PMOS cascode line, weak lvt diode sets VSG near 1.15 V
-XPCASC VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNPC VBPC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4.95 l=8 ad=1.44 as=1.44 pd=10.5 ps=10.5
+XPCT PCMID VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=13.58 ps=13.58
+XPCC VBPC VBPC PCMID VDD sky130_fd_pr__pfet_01v8_lvt w=17 l=0.5 ad=4.93 as=4.93 pd=34.58 ps=34.58
+XNPC VBPC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=8 ad=2.175 as=2.175 pd=15.58 ps=15.58
 
 * follower sink line, low Vov so OUT can idle at 0.3 V
 XPNF VBNF VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XNFDIODE VBNF VBNF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* replica feed, 1 uA then about 1:100 down to 10 nA
-* W = 0.42 at L = 6.8 is a tenth of the 10 uA unit
-XNFEED PFEED VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=6.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPFEED PFEED PFEED VDD VDD sky130_fd_pr__pfet_01v8 w=46 l=2 ad=13.34 as=13.34 pd=92.58 ps=92.58
+* replica feed, three 10:1 steps from 10 uA
+* Each step mirrors ten units onto one at the same current density, so its
+* ratio holds at every corner and inversion level. A copy of the sink diode
+* sets the 10 uA.
+XNFEED FEED10U VBN VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=8 ad=2.175 as=2.175 pd=15.58 ps=15.58
 
-* ten series units, the diode width set by simulation for 10 nA at typical
-XPS1 S1 PFEED VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPS2 S2 PFEED S1 VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPS3 S3 PFEED S2 VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPS4 S4 PFEED S3 VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPS5 S5 PFEED S4 VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPS6 S6 PFEED S5 VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPS7 S7 PFEED S6 VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPS8 S8 PFEED S7 VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPS9 S9 PFEED S8 VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPS10 IREP PFEED S9 VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 1 uA step, PMOS units 2/4
+XPFEEDA1 FEED10U FEED10U VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPFEEDA2 FEED10U FEED10U VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPFEEDA3 FEED10U FEED10U VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPFEEDA4 FEED10U FEED10U VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPFEEDA5 FEED10U FEED10U VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPFEEDA6 FEED10U FEED10U VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPFEEDA7 FEED10U FEED10U VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPFEEDA8 FEED10U FEED10U VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPFEEDA9 FEED10U FEED10U VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPFEEDA10 FEED10U FEED10U VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPFEEDA FEED1U FEED10U VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* 100 nA step, NMOS units 2/8
+XNFEEDB1 FEED1U FEED1U VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNFEEDB2 FEED1U FEED1U VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNFEEDB3 FEED1U FEED1U VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNFEEDB4 FEED1U FEED1U VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNFEEDB5 FEED1U FEED1U VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNFEEDB6 FEED1U FEED1U VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNFEEDB7 FEED1U FEED1U VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNFEEDB8 FEED1U FEED1U VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNFEEDB9 FEED1U FEED1U VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNFEEDB10 FEED1U FEED1U VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNFEEDB FEED100N FEED1U VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* 10 nA into the replica, PMOS units 4/8, whose area sets most of the feed's
+* mismatch
+XPFEEDC1 FEED100N FEED100N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPFEEDC2 FEED100N FEED100N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPFEEDC3 FEED100N FEED100N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPFEEDC4 FEED100N FEED100N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPFEEDC5 FEED100N FEED100N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPFEEDC6 FEED100N FEED100N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPFEEDC7 FEED100N FEED100N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPFEEDC8 FEED100N FEED100N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPFEEDC9 FEED100N FEED100N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPFEEDC10 FEED100N FEED100N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPFEEDC IREP FEED100N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* start-up while RST is asserted
+* The filters settle in 27 us and the replica gate in hundreds of us from
+* 10 nA, both too slow for the power-on reset. While RST is high the filter
+* resistors are shorted and the replica gets about 100 nA more, so both settle
+* within the reset. A larger boost would lower Mf's resistance enough to cost
+* phase margin with RST high. Past the release the replica sheds the extra
+* charge in about 10 us.
+XINVR RST VSS VSS VDD VDD RST_B sky130_fd_sc_hd__inv_1
+XBUFR RST_B VSS VSS VDD VDD RST_D sky130_fd_sc_hd__inv_1
+* Both lines sit between 0.5 and 0.9 V, where only an NMOS switch conducts.
+XBYPASSP IBIAS RST_D VBP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBYPASSN VBN_RAW RST_D VBN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPBOOST BOOST FEED100N VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XBOOST IREP RST_B BOOST VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends kahu_bias

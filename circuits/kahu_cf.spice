@@ -3,8 +3,9 @@
 .subckt kahu_cf IN OUT B0 B1 B2
 
 * top plates on IN, bottom plates on the low-impedance side
-* main plate 170 fF, so code 3 gives 200 fF and both cap corners trim with a code to spare
-XMAIN IN OUT sky130_fd_pr__cap_mim_m3_1 w=9.07 l=9.07
+* Main plate 160 fF, so code 4 gives 200 fF. Cap high then trims at code 1
+* with room for the wiring, which only adds, and cap low ends at code 7.
+XMAIN IN OUT sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8
 
 * trim units 10, 20 and 40 fF
 XTRIM0 IN B0 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09

@@ -1,16 +1,19 @@
 * kahu_csa: charge-sensitive amplifier, blocks and estimated wire loads
 
+* The follower output and OUT are one net in the product. kahu_amplifier keeps
+* them as two ports so that the loop bench can open that join for its probe.
 .subckt kahu_csa VDD VSS IN VREF OUT IBIAS VTEST TEST_EN INJ0 INJ1 INJ2 TRIM0 TRIM1 TRIM2 RST ATB_EN ATB
+XAMP VDD VSS IN VREF OUT OUT IBIAS VTEST TEST_EN INJ0 INJ1 INJ2 TRIM0 TRIM1 TRIM2 RST ATB_EN ATB kahu_amplifier
+.ends kahu_csa
 
-XBIAS VDD VSS IBIAS VBP VBN VBNC VBPC VBNF IREP kahu_bias
+.subckt kahu_amplifier VDD VSS IN VREF FOLLOW OUT IBIAS VTEST TEST_EN INJ0 INJ1 INJ2 TRIM0 TRIM1 TRIM2 RST ATB_EN ATB
+
+XBIAS VDD VSS IBIAS RST VBP VBN VBNC VBPC VBNF IREP kahu_bias
 
 * signal path, IN on the input that faces the mirror diode
 XSTAGE1 VDD VSS IN VREF STAGE1 VBP VBPC VBN VBNC kahu_stage1
 XSTAGE2 VDD VSS STAGE1 STAGE2 VBP kahu_stage2
 XFOLLOW VDD VSS STAGE2 FOLLOW VBNF kahu_follower
-
-* loop break for the Tian probe, a plain short in every other bench
-VLOOP FOLLOW OUT 0
 
 * feedback network
 XFEEDBACK IN OUT VREF IREP VSS kahu_feedback
@@ -31,4 +34,4 @@ CWREP IREP VSS 10f
 * follower p-well to deep n-well junction
 CWELL FOLLOW VDD 0.1p
 
-.ends kahu_csa
+.ends kahu_amplifier

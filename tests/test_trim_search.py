@@ -80,6 +80,19 @@ def test_nearest_code(tmp_path, cf, code):
     assert run_search(tmp_path, 0.3, peak_for(cf))[0] == code
 
 
+@pytest.mark.parametrize("cf, code", [
+    # cap low: an 8.8 fF step, where a fixed 10 fF step would pick code 6
+    (176e-15, 7),
+    # cap high: a 12 fF step, where a fixed 10 fF step would pick code 0
+    (240e-15, 1),
+    # 5.5 and 1.7 steps away, where a fixed step gives 5.4 and 1.4
+    (186e-15, 6),
+    (226e-15, 2),
+])
+def test_step_scales_with_the_measured_capacitance(tmp_path, cf, code):
+    assert run_search(tmp_path, 0.3, peak_for(cf))[0] == code
+
+
 @pytest.mark.parametrize("cf, code", [(260e-15, 0), (120e-15, 7)])
 def test_code_clamped_to_range(tmp_path, cf, code):
     assert run_search(tmp_path, 0.3, peak_for(cf))[0] == code

@@ -1,0 +1,480 @@
+"""Saturation margin (|vds| - |vdsat|) of the amplifier's devices, idle and at the 60 fC peak."""
+
+import csv
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+from string import Template
+
+ROOT = Path(__file__).resolve().parent.parent
+
+BLOCKS = ("kahu_bias", "kahu_stage1", "kahu_stage2", "kahu_follower")
+FET_KINDS = (
+    "sky130_fd_pr__nfet_01v8",
+    "sky130_fd_pr__nfet_01v8_lvt",
+    "sky130_fd_pr__pfet_01v8",
+    "sky130_fd_pr__pfet_01v8_lvt",
+)
+# kit logic gates switch from rail to rail, so none of their devices counts
+LOGIC_CELLS = "sky130_fd_sc_"
+FET_FAMILY = re.compile(r"sky130_fd_pr__[np]fet_\w+")
+QUANTITIES = ("vds", "vdsat", "id")
+STATES = ("idle", "peak")
+
+# The smallest current that these blocks are meant to carry is the 10 nA
+# replica feed, so a tenth of it marks a device that conducts by accident.
+LEAST_CURRENT = 1e-9
+
+# The top device of the PMOS cascode line sits at the edge of triode by design,
+# so that the line follows the first stage's top sources. The bias block is
+# never drawn, so its device names hold in every run.
+TRIODE_BY_DESIGN = {"xdut.xbias.xpct": "top of the PMOS cascode line, at the edge of triode by design"}
+
+# Stimulus and checks
+PULSE_START = 1e-6
+STOP_TIME = 3e-6
+TIME_STEP = 1e-9
+IDLE_OFFSET = 5e-3
+LEAST_STEP = 0.1
+SIMULATION_TIMEOUT = 1800
+
+# Run folder
+DECK = "headroom.sp"
+LOG = "headroom.log"
+IDLE_TABLE = "headroom_idle.txt"
+PEAK_TABLE = "headroom_peak.txt"
+SUMMARY = "headroom.csv"
+SHOWN_DEVICES = 8
+
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+SIMULATION_ERROR = re.compile(r"^\s*error|simulation\(s\) aborted|timestep too small", re.IGNORECASE)
+
+STIMULUS = """\
+.param charge=60f
+
+* sensor, 10 ns charge pulse pulled out of IN
+CDET in vref 10p
+ISENSOR in vref pulse(0 {charge/10n} $start 1n 1n 9n 1)
+
+* static pins, test mode off, trim code 4
+VDRIVETEST drive_test_en 0 {vdd}
+VDRIVEINJ0 drive_inj0 0 {vdd}
+VDRIVEINJ1 drive_inj1 0 {vdd}
+VDRIVEINJ2 drive_inj2 0 {vdd}
+VDRIVETRIM0 drive_trim0 0 {vdd}
+VDRIVETRIM1 drive_trim1 0 {vdd}
+VDRIVETRIM2 drive_trim2 0 0
+VDRIVERST drive_rst 0 {vdd}
+VDRIVEATB drive_atb_en 0 {vdd}
+"""
+
+
+class HeadroomError(ValueError):
+    """An input from which no sound margin can be given."""
+
+
+@dataclass(frozen=True)
+class Device:
+    path: str
+    kind: str
+    drain: str
+    gate: str
+    source: str
+
+    def vector(self, quantity):
+        """ngspice's name for a quantity of the kit subcircuit's inner device."""
+        return f"@m.{self.path}.m{self.kind}[{quantity}]"
+
+
+@dataclass(frozen=True)
+class Reading:
+    vds: float
+    vdsat: float
+    current: float
+
+    @property
+    def margin(self):
+        return abs(self.vds) - abs(self.vdsat)
+
+
+@dataclass(frozen=True)
+class Worst:
+    device: Device
+    state: str
+    reading: Reading
+
+    @property
+    def margin_mv(self):
+        return self.reading.margin * 1e3
+
+
+@dataclass
+class Subcircuit:
+    name: str
+    ports: list
+    lines: list
+
+
+# Netlists
+
+def spice_lines(text):
+    """Logical lines of a SPICE file, with comments and control sections dropped."""
+    lines = []
+    in_control = False
+    for raw in text.splitlines():
+        line = re.split(r"\s\$|;", raw, maxsplit=1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if lines:
+                lines[-1] += " " + line[1:].strip()
+            continue
+        keyword = line.split()[0].lower()
+        if keyword == ".control":
+            in_control = True
+        elif keyword == ".endc":
+            in_control = False
+        elif not in_control:
+            lines.append(re.sub(r"\s*=\s*", "=", line))
+    return lines
+
+
+def read_spice(texts, definitions=None):
+    """Subcircuit definitions and top-level lines of SPICE texts read in order.
+
+    The first definition of a name wins, as in ngspice, which ignores a
+    redefinition with a warning.
+    """
+    definitions = {} if definitions is None else definitions
+    top = []
+    for text in texts:
+        stack = []
+        for line in spice_lines(text):
+            fields = line.split()
+            keyword = fields[0].lower()
+            if keyword == ".subckt":
+                if len(fields) < 2:
+                    raise HeadroomError(f"a .subckt line without a name: {line[:80]!r}")
+                ports = [field.lower() for field in fields[2:] if "=" not in field and field.lower() != "params:"]
+                stack.append(Subcircuit(fields[1].lower(), ports, []))
+            elif keyword == ".ends":
+                if not stack:
+                    raise HeadroomError(".ends without .subckt")
+                finished = stack.pop()
+                definitions.setdefault(finished.name, finished)
+            elif stack:
+                stack[-1].lines.append(line)
+            else:
+                top.append(line)
+        if stack:
+            raise HeadroomError(f"subcircuit {stack[-1].name} has no .ends")
+    return definitions, top
+
+
+def instance(line):
+    """Name, nodes and subcircuit of an X line."""
+    fields = line.split()
+    positional = []
+    for field in fields:
+        if "=" in field or field.lower() == "params:":
+            break
+        positional.append(field.lower())
+    if len(positional) < 2:
+        raise HeadroomError(f"an instance without a subcircuit: {line[:80]!r}")
+    return positional[0], positional[1:-1], positional[-1]
+
+
+def find_devices(definitions, top, blocks=BLOCKS):
+    """Every kit MOS inside an instance of the blocks, with its nets flattened."""
+    blocks = {block.lower() for block in blocks}
+    devices = []
+
+    def walk(lines, prefix, net_of, inside, trail):
+        for line in lines:
+            if line[0].lower() != "x":
+                continue
+            name, nodes, cell = instance(line)
+            path = prefix + name
+            nets = [net_of(node) for node in nodes]
+            if cell.startswith(LOGIC_CELLS):
+                continue
+            if cell in definitions:
+                if cell in trail:
+                    raise HeadroomError(f"subcircuit {cell} instantiates itself")
+                child = definitions[cell]
+                if len(child.ports) != len(nets):
+                    raise HeadroomError(f"{path} has {len(nets)} nodes, but {cell} has {len(child.ports)} ports")
+                ports = dict(zip(child.ports, nets))
+                walk(child.lines, path + ".", lambda node, ports=ports, path=path: ports.get(node, f"{path}.{node}"),
+                     inside or cell in blocks, trail | {cell})
+            elif inside and FET_FAMILY.fullmatch(cell):
+                if cell not in FET_KINDS:
+                    raise HeadroomError(f"{path} is a {cell}, which this bench does not measure")
+                if len(nets) != 4:
+                    raise HeadroomError(f"{path} has {len(nets)} nodes, not 4")
+                devices.append(Device(path, cell, nets[0], nets[1], nets[2]))
+
+    walk(top, "", lambda node: node, False, frozenset())
+    return devices
+
+
+# Which devices count
+
+def left_out(device, idle, peak):
+    """Why a device cannot be meant to be saturated, or None if it counts.
+
+    We go by structure and current, because an extracted cell comes with
+    numbered devices. A device is left out when its drain and source are one
+    net (a MOS capacitor or a shorted dummy), when its gate is on its source (a
+    dummy held off), or when it carries under LEAST_CURRENT both idle and at
+    the peak (any other dummy). The one exception by name is TRIODE_BY_DESIGN,
+    in the bias block, which is never drawn. Every other device counts.
+    """
+    if device.path in TRIODE_BY_DESIGN:
+        return TRIODE_BY_DESIGN[device.path]
+    if device.drain == device.source:
+        return "drain and source on one net"
+    if device.gate == device.source:
+        return "gate on source"
+    if max(abs(idle.current), abs(peak.current)) < LEAST_CURRENT:
+        return f"under {LEAST_CURRENT * 1e9:g} nA idle and at the peak"
+    return None
+
+
+def worst_of(devices, idle, peak):
+    """The counted device and state with the least margin, and the devices left out."""
+    counted, skipped = [], []
+    for device in devices:
+        reason = left_out(device, idle[device.path], peak[device.path])
+        if reason:
+            skipped.append((device, reason))
+        else:
+            counted.append(device)
+    if not counted:
+        raise HeadroomError("no device is left to judge")
+    candidates = [Worst(device, state, readings[device.path])
+                  for state, readings in zip(STATES, (idle, peak)) for device in counted]
+    return min(candidates, key=lambda candidate: candidate.reading.margin), counted, skipped
+
+
+# Simulation
+
+def deck_text(header, netlist, devices, root=ROOT):
+    """The run's deck. The netlist comes before the circuits because ngspice
+    keeps the first definition of a subcircuit, and the cells must be signoff's."""
+    includes = [header, netlist, root / "circuits" / "kahu_csa.spice",
+                root / "benches" / "kahu_env.spice", root / "benches" / "kahu_dut.spice"]
+    lines = ["* kahu headroom: saturation margin idle and at the 60 fC peak"]
+    lines += [f".include {path}" for path in includes]
+    lines += ["", stimulus(), control_text(devices)]
+    return "\n".join(lines)
+
+
+def stimulus():
+    return Template(STIMULUS).substitute(start=f"{PULSE_START:g}")
+
+
+def control_text(devices):
+    """Saves and analyses that write the idle and peak tables."""
+    vectors = [device.vector(quantity) for device in devices for quantity in QUANTITIES]
+    lines = [".save v(out) v(vref)"]
+    lines += [".save " + " ".join(device.vector(quantity) for quantity in QUANTITIES) for device in devices]
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "op",
+        f"wrdata {IDLE_TABLE} v(out) v(vref) " + " ".join(vectors),
+        f"tran {TIME_STEP:g} {STOP_TIME:g}",
+        f"wrdata {PEAK_TABLE} v(out) " + " ".join(vectors),
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def simulate(deck, timeout=SIMULATION_TIMEOUT):
+    """Run ngspice on a deck in its folder and refuse a run with any error."""
+    deck = Path(deck)
+    log = deck.with_name(LOG)
+    for table in (IDLE_TABLE, PEAK_TABLE):
+        deck.with_name(table).unlink(missing_ok=True)
+    try:
+        with open(log, "w") as output:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=output,
+                                  stderr=subprocess.STDOUT, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise HeadroomError(f"ngspice ran for more than {timeout} s") from None
+    except OSError as error:
+        raise HeadroomError(f"ngspice cannot be started: {error}") from None
+    text = log.read_text(errors="replace")
+    errors = [line.strip() for line in text.splitlines() if SIMULATION_ERROR.search(line)]
+    if done.returncode != 0 or errors:
+        first = f", first error {errors[0][:120]!r}" if errors else ""
+        raise HeadroomError(f"ngspice failed with exit {done.returncode}{first}, see {log}")
+    return text
+
+
+# Tables
+
+@dataclass
+class Table:
+    path: Path
+    names: list
+    rows: list
+
+    def column(self, name):
+        try:
+            return self.names.index(name)
+        except ValueError:
+            raise HeadroomError(f"{self.path.name} has no column {name}") from None
+
+
+def read_table(path):
+    """A table written by wrdata with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise HeadroomError(f"{path} does not exist")
+    lines = path.read_text(errors="replace").splitlines()
+    if not lines:
+        raise HeadroomError(f"{path} is empty")
+    names = lines[0].split()
+    if not names or any(NUMBER.fullmatch(name) for name in names):
+        raise HeadroomError(f"{path} does not begin with a line of vector names")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise HeadroomError(f"{path} line {number} has {len(fields)} values for {len(names)} names")
+        if not all(NUMBER.fullmatch(field) for field in fields):
+            raise HeadroomError(f"{path} line {number} is not numeric: {line.strip()[:80]!r}")
+        row = [float(field) for field in fields]
+        if not all(math.isfinite(value) for value in row):
+            raise HeadroomError(f"{path} line {number} holds a value out of range")
+        rows.append(row)
+    if not rows:
+        raise HeadroomError(f"{path} has no values")
+    return Table(path, names, rows)
+
+
+def readings(table, row, devices):
+    columns = {quantity: [table.column(device.vector(quantity)) for device in devices] for quantity in QUANTITIES}
+    return {device.path: Reading(*(row[columns[quantity][index]] for quantity in QUANTITIES))
+            for index, device in enumerate(devices)}
+
+
+def idle_state(table, devices):
+    """Readings at the operating point, which must have OUT on VREF."""
+    if len(table.rows) != 1:
+        raise HeadroomError(f"{table.path.name} has {len(table.rows)} rows, not the one of an operating point")
+    row = table.rows[0]
+    offset = row[table.column("v(out)")] - row[table.column("v(vref)")]
+    if abs(offset) > IDLE_OFFSET:
+        raise HeadroomError(f"OUT idles {offset * 1e3:.1f} mV from VREF, so the loop did not settle")
+    return readings(table, row, devices), row[table.column("v(out)")]
+
+
+def peak_state(table, devices, idle_out):
+    """Readings at the sample where OUT peaks after the pulse, and that sample's time."""
+    times = [row[table.column("time")] for row in table.rows]
+    if times[-1] < STOP_TIME * (1 - 1e-6):
+        raise HeadroomError(f"the transient stopped at {times[-1] * 1e6:.3f} us")
+    out = table.column("v(out)")
+    after = [index for index, time in enumerate(times) if time >= PULSE_START]
+    best = max(after, key=lambda index: table.rows[index][out])
+    if best == len(times) - 1:
+        raise HeadroomError("OUT is still rising at the end of the transient")
+    step = table.rows[best][out] - idle_out
+    if step < LEAST_STEP:
+        raise HeadroomError(f"OUT rose by only {step * 1e3:.1f} mV, so the pulse did not arrive")
+    return readings(table, table.rows[best], devices), times[best], step
+
+
+# Command
+
+def write_summary(path, devices, idle, peak, skipped):
+    reasons = {device.path: reason for device, reason in skipped}
+    with open(path, "w", newline="") as output:
+        writer = csv.writer(output)
+        writer.writerow(["device", "kind", "state", "vds_v", "vdsat_v", "id_a", "margin_mv", "left_out"])
+        for device in devices:
+            for state, table in zip(STATES, (idle, peak)):
+                reading = table[device.path]
+                writer.writerow([device.path, device.kind, state, f"{reading.vds:.6g}", f"{reading.vdsat:.6g}",
+                                 f"{reading.current:.6g}", f"{reading.margin * 1e3:.2f}", reasons.get(device.path, "")])
+
+
+def describe(worst):
+    where = "idle" if worst.state == "idle" else "at the peak"
+    reading = worst.reading
+    return (f"{worst.device.path} {where}, vds {reading.vds:.4f} V, vdsat {reading.vdsat:.4f} V, "
+            f"margin {worst.margin_mv:.1f} mV")
+
+
+def judge(devices, idle_path, peak_path, summary_path=None):
+    """The worst device and state from the run's two tables, and the lines to print."""
+    idle, idle_out = idle_state(read_table(idle_path), devices)
+    peak, peak_time, step = peak_state(read_table(peak_path), devices, idle_out)
+    worst, counted, skipped = worst_of(devices, idle, peak)
+    if summary_path:
+        write_summary(summary_path, devices, idle, peak, skipped)
+
+    lines = [f"{len(devices)} MOS devices, {len(counted)} counted"]
+    grouped = {}
+    for device, reason in skipped:
+        grouped.setdefault(reason, []).append(device.path)
+    lines += [f"left out, {reason}: {' '.join(paths)}" for reason, paths in grouped.items()]
+    lines.append(f"OUT peaks {step * 1e3:.1f} mV above idle at {peak_time * 1e6:.3f} us")
+    ranked = sorted((Worst(device, state, table[device.path]) for state, table in zip(STATES, (idle, peak))
+                     for device in counted), key=lambda candidate: candidate.reading.margin)
+    lines += [f"smallest margins: {describe(candidate)}" for candidate in ranked[:SHOWN_DEVICES]]
+    lines.append(f"worst device {describe(worst)}")
+    return worst, lines
+
+
+def measure(folder, header, netlist, root=ROOT):
+    """Find the devices, simulate once, and judge."""
+    definitions, _ = read_spice([Path(netlist).read_text()])
+    missing = [block for block in BLOCKS if block not in definitions]
+    if missing:
+        raise HeadroomError(f"$SIGNOFF_NETLIST does not define {', '.join(missing)}")
+    own = [(root / "circuits" / "kahu_csa.spice").read_text(),
+           (root / "benches" / "kahu_env.spice").read_text(),
+           (root / "benches" / "kahu_dut.spice").read_text(),
+           stimulus()]
+    definitions, top = read_spice(own, definitions)
+    devices = find_devices(definitions, top)
+    if not devices:
+        raise HeadroomError(f"no MOS device found in {', '.join(BLOCKS)}")
+
+    deck = Path(folder) / DECK
+    deck.write_text(deck_text(header, netlist, devices, root))
+    simulate(deck)
+    return judge(devices, deck.with_name(IDLE_TABLE), deck.with_name(PEAK_TABLE), deck.with_name(SUMMARY))
+
+
+def main():
+    try:
+        folder, header, netlist = (os.environ.get(name) for name in
+                                   ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+        if not (folder and header and netlist):
+            raise HeadroomError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run under signoff)")
+        worst, lines = measure(folder, header, netlist)
+    except (HeadroomError, OSError) as error:
+        print(f"headroom: no margin, {error}", file=sys.stderr)
+        return 1
+    for line in lines:
+        print(f"headroom: {line}")
+    print(f"margin_mv = {worst.margin_mv:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
