@@ -3,15 +3,17 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-AMPLIFIER_BENCHES := pulse linearity leak noise power loop startup
+AMPLIFIER_BENCHES := pulse linearity leak noise power loop supply headroom startup
 
-.PHONY: all build typical test signoff clean
+.PHONY: all build typical test signoff clean crossings
 
 all: build
 
 include rtl/rtl.mk
+include layout/layout.mk
+include crossings/crossings.mk
 
-build: cosim
+build: cosim layout
 
 # the amplifier's benches at the typical corner, figures only
 typical: build

@@ -25,9 +25,14 @@ XINJECT IN VTEST TEST_EN INJ0 INJ1 INJ2 VDD VSS kahu_inject
 XTESTBUS OUT ATB ATB_EN VDD VSS kahu_testbus
 
 * estimated wire loads
-CWIN IN VSS 0.3p
+* kahu_stage1, kahu_feedback and kahu_cf are simulated from their extracted
+* layout, which carries the wiring inside them. What stays is the routing
+* between blocks: IN from the drawn cells to the injection units, the reset
+* switch and the pin, OUT across the feedback cells to the follower and the test
+* bus, the stage outputs to the next stage, and the lines from the bias.
+CWIN IN VSS 0.2p
 CWOUT OUT VSS 0.1p
-CWSTAGE1 STAGE1 VSS 20f
+CWSTAGE1 STAGE1 VSS 10f
 CWSTAGE2 STAGE2 VSS 20f
 CWREF VREF VSS 0.1p
 CWREP IREP VSS 10f

@@ -23,8 +23,8 @@ XSINKP FOLDP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=422 l=8 ad=61.2 as=61.2 pd=42
 XSINKN FOLDN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=422 l=8 ad=61.2 as=61.2 pd=428 ps=428
 
 * NMOS cascodes, about 60 uA each, L = 1 for their flicker
-XCASNP MIRROR VBNC FOLDP VSS sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XCASNN OUT VBNC FOLDN VSS sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XCASNP MIRROR VBNC FOLDP VSS sky130_fd_pr__nfet_01v8 w=64 l=2 ad=18.6 as=18.6 pd=129 ps=129
+XCASNN OUT VBNC FOLDN VSS sky130_fd_pr__nfet_01v8 w=64 l=2 ad=18.6 as=18.6 pd=129 ps=129
 
 * PMOS cascodes, wide for a low Vdsat at fast_hot
 XCASPP MIRROR VBPC TOPP VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 ad=17.4 as=17.4 pd=123 ps=123

@@ -11,9 +11,10 @@ XGAIN OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 p
 * Miller capacitor, 5 pF for a GBW near 170 MHz
 XCC CCTOP OUT sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 
-* nulling resistor, 2.5 kohm of poly, above 1/gm of the gain device so the
+* nulling resistor, 3 kohm of poly, above 1/gm of the gain device so the
 * zero leads in the left half-plane. A triode NMOS with its gate on VDD nearly
-* turned off at 1.62 V and put the zero near 10 MHz.
-XRZ IN CCTOP VSS sky130_fd_pr__res_high_po w=1 l=6.8
+* turned off at 1.62 V and put the zero near 10 MHz. At 2.5 kohm the margin
+* with no sensor was 54.6 degrees at ss with low passives, 1.62 V and 70 C.
+XRZ IN CCTOP VSS sky130_fd_pr__res_high_po w=1 l=8.5
 
 .ends kahu_stage2

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first cut, by hand calculation and by reading the kit's model files. Each finding below came with a failing case. The table keeps the case, its severity, the fix taken and the test or run that now covers it. Runs are ``signoff sim signoff/kahu.toml BENCH`` on the schematic, and in CI ``signoff run signoff/kahu.toml``.
+The plan was reviewed before any design work, and the first transistor cut was then run as a review would run it. Findings 1 to 10 come from the review of the plan, 11 to 23 from the review of the first cut, and 24 to 27 from a second reading of the revised plan. Each came with a failing case. The table keeps the case, its severity, the fix taken and the test or run that now covers it. Rows and benches are those of ``signoff run signoff/kahu.toml`` and of the drawn cells' own configurations, which CI runs whole.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +25,7 @@ The plan was reviewed twice before and during the first cut, by hand calculation
    * - 3
      - One MIM spread used for every plate size, while the kit's Ca(w+dw)(l+dw) spreads a 10 fF unit by -18.4 % and +21.2 %.
      - serious
-     - C_unit(corner) from the kit's expression at the drawn 2.09 um unit; trim range with a code to spare at both cap corners (main plate 170 fF).
+     - C_unit(corner) from the kit's expression at the drawn 2.09 um unit; trim covering both cap corners (main plate 160 fF since finding 21).
      - ``inject`` and ``whole`` at every corner; ``pulse`` prints the chosen trim code
    * - 4
      - Mf's droop before the peak depends on amplitude, so one 30 fC reference reads code 1 about 2 % low.
@@ -63,16 +63,116 @@ The plan was reviewed twice before and during the first cut, by hand calculation
      - Mismatch samples at typical only; measured bench times recorded.
      - CI log and the README's table
    * - 11
+     - 10 mV of 100 kHz ripple on VDD gives 65 mV peak to peak at OUT. The pair's n-well on VDD moves the tail by 0.13 V/V through body effect, and the pair's gate capacitance couples that into IN (3.1 to 3.6 V/V at 100 kHz).
+     - serious
+     - The input pair sits in its own n-well tied to its tail. The tail has a cascode, because its channel-length modulation still moved the tail node with VDD. Every PMOS line is referred to VDD and every NMOS line to VSS.
+     - project row ``supply_rejection`` (``supply``, at most 0.1 V/V from 10 kHz to 1 MHz); fault ``input_well_on_vdd`` (``lvs`` of kahu_stage1)
+   * - 12
+     - Stage-1 PMOS cascodes in triode at every corner, their gate line from a weak lvt diode that does not track. Its sink in triode at the slow corners, folding sinks at 45 mV at fast_hot, loop gain down to 93 dB.
+     - serious
+     - VBPC comes from a replica of the top source and the PMOS cascode at their own current density, VBNC from a long diode of the sinks' type. The sinks run at a lower Vov (422/8) so that the folding nodes sit between the sinks' and the pair's saturation, and the PMOS cascodes are wider (120/0.5).
+     - project row ``headroom`` (``headroom``, least V_DS - V_DS,sat idle and at the 60 fC peak, at least 50 mV)
+   * - 13
+     - The feed gives the replica 7.9 to 11.0 nA, so Isat runs from 0.77 to 1.07 nA. A replica cut to five legs doubles Isat and passes every row.
+     - serious
+     - The 10 nA feed is three 10:1 steps, each ten equal units onto one at the same current density. Isat is printed from the decay after the 30 fC pulse.
+     - project row ``isat`` (``pulse``); row ``feedback_isat`` of kahu_feedback; fault ``replica_one_leg``
+   * - 14
+     - Mismatch of Mf's single unit spreads Isat by 7.4 % sigma.
+     - serious
+     - Mf and every replica leg are the same stack of four 1/4 units, with Mf in the middle of the ten legs in the drawn cell.
+     - project row ``isat_mismatch`` (``pulse``, eight fixed-seed samples at typical)
+   * - 15
+     - The pending entry for the replica fault said that leak or pulse catches it, which neither does.
+     - serious
+     - The fault is planted in the drawn cell and its schematic alike and aimed at ``feedback_isat``.
+     - fault ``replica_one_leg`` in ``signoff/kahu_feedback.toml``
+   * - 16
+     - Test-mode entry drives OUT to 0.07 V for 16 to 20 us, and leaving it without RST gives a +300 mV false event.
+     - serious
+     - The sequencer's ``amp_reset`` at entry and exit.
+     - comes with the sequencer's ``amp_reset`` and its bench; not built yet (``signoff/pending``)
+   * - 17
+     - A gate strap dropped at one end of the input pair cannot be caught, because the other strap joins every finger and a capacitance-only extraction shows nothing.
+     - serious
+     - The layout fault is the pair's n-well tap drawn to VDD in place of the tail.
+     - fault ``input_well_on_vdd`` (``lvs`` of kahu_stage1)
+   * - 18
+     - The measurement code inside the decks has no tests.
+     - serious
+     - Every figure that a deck computes gets known-answer tests.
+     - comes with the measurement tests; so far the trim search, ENC, ``headroom``, ``cf`` and ``stage1`` have them
+   * - 19
+     - The phase margin is read from one folded phase value, and conditional stability is never looked at.
+     - serious
+     - The loop bench fails when the phase passes -180 degrees above 0 dB, and prints a gain margin.
+     - comes with the measurement tests; not built yet
+   * - 20
+     - ``VLOOP`` in ``kahu_csa`` is an ideal source between the follower and OUT.
+     - serious
+     - ``kahu_amplifier`` keeps the follower output and OUT as two ports, which ``kahu_csa`` joins. The loop bench opens that join and puts Tian's probe in it.
+     - ``loop`` (``phase_margin``, ``phase_margin_reset``)
+   * - 21
+     - Both cap-high corners choose trim code 0 with nothing to spare.
+     - minor
+     - Main plate 160 fF (8.8 um square), so that cap high lands at code 1.
+     - ``pulse`` prints ``trim_code`` at every corner
+   * - 22
+     - Nothing states the limits on mean input current, leakage and overload recovery.
+     - minor
+     - The datasheet gives them with measured curves.
+     - comes with the datasheet; not written yet
+   * - 23
+     - The product defaults of the sequencer are never simulated, and the overshoot clamp is not stated.
+     - minor
+     - The sequencer's bench runs the product defaults around the model; the README states the clamp.
+     - comes with the sequencer's bench; the clamp is stated in the README
+   * - 24
+     - The trim search steps by a nominal 10 fF, but the real step is 8.2 fF at cap low and 12.2 fF at cap high.
+     - minor
+     - The step is scaled by the measured code-4 capacitance.
+     - ``tests/test_trim_search.py`` (cases where a fixed step picks another code); ``pulse``
+   * - 25
+     - With the pair's well on its tail, the folding nodes must stay between about 0.33 and 0.48 V at fast_hot.
+     - minor
+     - Saturation margin of at least 50 mV for every device, the input pair included.
+     - project row ``headroom``
+   * - 26
+     - The first-stage bias filters corner at 334 kHz, not 330 Hz, and the bias lines add 46 e.
+     - minor
+     - 1 Mohm with 27 pF on VBP and VBN puts the corner near 6 kHz. The filters are shorted while RST is high, so that the bias settles within the power-on reset.
+     - ``noise`` split by block in its post log; ``startup``
+   * - 27
+     - Replica start-up grows with the length of Mf's unit stack, about 34 us per unit at slow_cold.
+     - minor
+     - Four units in series, and about 100 nA more into the replica while RST is high.
+     - ``startup`` (``settle_us``); ``isat_mismatch``
+
+Found while building the first cut
+----------------------------------
+
+These came up in runs of the first cut, outside the review tables above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
      - With RST high and a bare switch (about 5 kohm) the feedback factor has a zero near the crossover, and the loop is unstable with and without the sensor. Release then samples a random IN.
      - serious
      - 1 Mohm of poly in series with the reset switch puts that zero at 800 kHz. A 250 kohm first cut still left 47 degrees (``doc/failures.md``).
      - project row ``phase_margin_reset``: ``loop`` with RST high at 0 and 10 pF, 55 degrees
-   * - 12
+   * - R2
      - ``settle_us`` watched OUT only, so a late or dead replica passed while RST held OUT.
      - serious
      - ``settle_us`` is the later of OUT and the replica gate within 5 mV of their operating-point values, and the run fails unless Isat from a pulse decay lies between 0.5 and 2 nA.
      - ``startup``
-   * - 13
+   * - R3
      - ``linearity`` and ``loop`` at code 4 miss the top of the real swing and the larger feedback factor of the trimmed part.
      - minor
      - Both benches calibrate with a 30 fC pulse at code 4 and then run at the chosen code, as ``pulse`` does.

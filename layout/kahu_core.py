@@ -1,0 +1,603 @@
+"""Drawn cells of the kahu core on SKY130, written as GDS under build/gds."""
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import gdstk
+
+GRID = 0.005
+OUT_DIR = Path(__file__).resolve().parent.parent / "build" / "gds"
+
+# GDS layer and datatype
+DIFF, TAP = (65, 20), (65, 44)
+POLY, LICON = (66, 20), (66, 44)
+LI, MCON = (67, 20), (67, 44)
+MET1, VIA1 = (68, 20), (68, 44)
+MET2, VIA2 = (69, 20), (69, 44)
+MET3, VIA3 = (70, 20), (70, 44)
+MET4 = (71, 20)
+CAPM = (89, 44)
+NSDM, PSDM, NPC = (93, 44), (94, 20), (95, 20)
+NWELL, LVTN = (64, 20), (125, 44)
+TEXT_TYPE = 5
+
+# cut rules: size, spacing, enclosure by the layer below and above
+CUTS = {
+    MCON: (0.17, 0.19, LI, 0.0, MET1, 0.06),
+    VIA1: (0.15, 0.17, MET1, 0.085, MET2, 0.085),
+    VIA2: (0.20, 0.20, MET2, 0.085, MET3, 0.085),
+    VIA3: (0.20, 0.20, MET3, 0.09, MET4, 0.065),
+}
+STACK = [LI, MCON, MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4]
+
+LICON_SIZE, LICON_SPACE = 0.17, 0.17
+LICON_TO_GATE = 0.055
+DIFF_AROUND_LICON = 0.06
+LI_AROUND_LICON = 0.08
+POLY_AROUND_LICON = 0.08
+NPC_AROUND_LICON = 0.1
+POLY_PAST_DIFF = 0.13
+POLY_SPACE = 0.21
+IMPLANT_AROUND_DIFF = 0.125
+
+# MIM: capm inside met3, via3 inside capm, plates on different nets apart
+CAPM_IN_MET3 = 0.14
+VIA3_IN_CAPM = 0.14
+MIM_SPACE = 1.5
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=layer[0], datatype=layer[1]))
+    return (snap(x0), snap(y0), snap(x1), snap(y1))
+
+
+def grow(box, margin):
+    return (box[0] - margin, box[1] - margin, box[2] + margin, box[3] + margin)
+
+
+def label(cell, text, layer, x, y):
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=TEXT_TYPE))
+
+
+def cut_array(cell, layer, box, size, space):
+    """Squares of one cut layer, as many as fit in box, centred; returns the box they fill."""
+    pitch = size + space
+    columns = max(1, math.floor((box[2] - box[0] + space) / pitch + 1e-9))
+    rows = max(1, math.floor((box[3] - box[1] + space) / pitch + 1e-9))
+    x0 = snap(box[0] + (box[2] - box[0] - (columns * pitch - space)) / 2)
+    y0 = snap(box[1] + (box[3] - box[1] - (rows * pitch - space)) / 2)
+    for column in range(columns):
+        for row in range(rows):
+            x, y = x0 + column * pitch, y0 + row * pitch
+            rect(cell, layer, x, y, x + size, y + size)
+    return (x0, y0, x0 + columns * pitch - space, y0 + rows * pitch - space)
+
+
+def licons(cell, box, pad=None):
+    """Local contacts in box with li over them, and a pad of poly under them where asked."""
+    filled = cut_array(cell, LICON, box, LICON_SIZE, LICON_SPACE)
+    if pad:
+        rect(cell, POLY, *grow(filled, pad))
+    return rect(cell, LI, *grow(filled, LI_AROUND_LICON))
+
+
+def via_stack(cell, box, bottom, top):
+    """Cuts from metal bottom up to metal top over box, each metal enclosing the cuts next to it."""
+    levels = STACK[STACK.index(bottom):STACK.index(top) + 1]
+    margins = {}
+    for cut in levels[1::2]:
+        size, space, below, below_margin, above, above_margin = CUTS[cut]
+        cut_array(cell, cut, box, size, space)
+        margins[below] = max(margins.get(below, 0.0), below_margin)
+        margins[above] = max(margins.get(above, 0.0), above_margin)
+    return {metal: rect(cell, metal, *grow(box, margin)) for metal, margin in margins.items()}
+
+
+def poly_contact(cell, x, y):
+    """Poly pad with one licon at (x, y), its npc and li; returns the licon box."""
+    box = (x, y, x + LICON_SIZE, y + LICON_SIZE)
+    licons(cell, box, POLY_AROUND_LICON)
+    rect(cell, NPC, *grow(box, NPC_AROUND_LICON))
+    return box
+
+
+def mos_row(cell, x, y, width, length, gates, contacted, implant=NSDM):
+    """One diffusion strip along x with vertical gates.
+
+    contacted[k] says whether position k (0 the left end, gates the right end, the rest the gaps between gates)
+    carries licons. Gaps are all wide enough for a licon, so a contacted row and an uncontacted one have the same
+    gate pitch. Returns the gate x spans and the li box at each contacted position.
+    """
+    end = snap(DIFF_AROUND_LICON + LICON_SIZE + LICON_TO_GATE)
+    gap = snap(2 * LICON_TO_GATE + LICON_SIZE)
+    total = 2 * end + gates * length + (gates - 1) * gap
+    diff = rect(cell, DIFF, x, y, x + total, y + width)
+    rect(cell, implant, *grow(diff, IMPLANT_AROUND_DIFF))
+
+    spans = []
+    for gate in range(gates):
+        left = x + end + gate * (length + gap)
+        spans.append((snap(left), snap(left + length)))
+        rect(cell, POLY, left, y - POLY_PAST_DIFF, left + length, y + width + POLY_PAST_DIFF)
+
+    starts = [x + DIFF_AROUND_LICON] + [right + LICON_TO_GATE for _, right in spans[:-1]]
+    starts.append(x + total - end + LICON_TO_GATE)
+    contacts = {}
+    for position, start in enumerate(starts):
+        if contacted[position]:
+            box = (start, y + DIFF_AROUND_LICON, start + LICON_SIZE, y + width - DIFF_AROUND_LICON)
+            contacts[position] = licons(cell, box)
+    return spans, contacts, diff
+
+
+def tap_ring(cell, inner, width, implant=PSDM):
+    """Tap ring around inner with licons and li all round; returns the outer box."""
+    outer = grow(inner, width)
+    sides = [
+        (outer[0], outer[1], inner[0], outer[3]),
+        (inner[2], outer[1], outer[2], outer[3]),
+        (inner[0], outer[1], inner[2], inner[1]),
+        (inner[0], inner[3], inner[2], outer[3]),
+    ]
+    for number, side in enumerate(sides):
+        rect(cell, TAP, *side)
+        rect(cell, implant, *grow(side, IMPLANT_AROUND_DIFF))
+        rect(cell, LI, *side)
+        # top and bottom sides stop short of the corners, whose licons belong to the left and right sides
+        trim = 0.0 if number < 2 else LICON_SPACE + DIFF_AROUND_LICON
+        field = (side[0] + DIFF_AROUND_LICON + trim, side[1] + DIFF_AROUND_LICON,
+                 side[2] - DIFF_AROUND_LICON - trim, side[3] - DIFF_AROUND_LICON)
+        cut_array(cell, LICON, field, LICON_SIZE, LICON_SPACE)
+    return outer
+
+
+def tap_strip(cell, box, implant=PSDM):
+    """A straight tap with licons and li, its ends kept clear of the ring it joins."""
+    rect(cell, TAP, *box)
+    rect(cell, implant, *grow(box, IMPLANT_AROUND_DIFF))
+    rect(cell, LI, *box)
+    trim = DIFF_AROUND_LICON + LICON_SIZE + LICON_SPACE
+    field = (box[0] + trim, box[1] + DIFF_AROUND_LICON, box[2] - trim, box[3] - DIFF_AROUND_LICON)
+    cut_array(cell, LICON, field, LICON_SIZE, LICON_SPACE)
+    return box
+
+
+def mim(cell, x, y, side, toward):
+    """cap_mim_m3_1 of side x side: met3 bottom plate, capm top plate reached by via3 and met4.
+
+    Magic counts met4 over the capm as coupling to the met3 plate below, which the capm shields in fact, so the top
+    plate is reached by one small via3 patch at the middle of the edge facing toward (-1 left, 1 right).
+    """
+    capm = rect(cell, CAPM, x, y, x + side, y + side)
+    plate = rect(cell, MET3, *grow(capm, CAPM_IN_MET3))
+    size, space = CUTS[VIA3][:2]
+    reach = 2 * size + space
+    left = x + VIA3_IN_CAPM if toward < 0 else x + side - VIA3_IN_CAPM - reach
+    middle = y + side / 2
+    filled = cut_array(cell, VIA3, (left, middle - reach / 2, left + reach, middle + reach / 2), size, space)
+    top = rect(cell, MET4, *grow(filled, CUTS[VIA3][5]))
+    return capm, plate, top
+
+
+def write(cell):
+    cell.flatten()
+    # gdstk keeps 1 nm, so a shape off the 5 nm grid would pass unnoticed until DRC
+    points = [point for polygon in cell.polygons for point in polygon.points] + [text.origin for text in cell.labels]
+    off = [tuple(map(float, point)) for point in points
+           if any(abs(value / GRID - round(value / GRID)) > 1e-6 for value in point)]
+    if off:
+        raise ValueError(f"{cell.name}: {len(off)} points off the {GRID} um grid, first {off[0]}")
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(cell)
+    OUT_DIR.mkdir(parents=True, exist_ok=True)
+    library.write_gds(OUT_DIR / f"{cell.name}.gds")
+
+
+# kahu_feedback
+
+UNIT_W, UNIT_L, UNITS = 1.0, 4.0, 4
+LEG_GAP = 0.85
+LEGS = ["dummy"] + ["replica"] * 5 + ["mf"] + ["replica"] * 5 + ["dummy"]
+RUNG = 0.36
+RUNG_TO_DIFF = 0.1
+RUNG_TO_GATE = POLY_PAST_DIFF + POLY_SPACE + 0.02
+
+
+def feedback():
+    cell = gdstk.Cell("kahu_feedback")
+    pitch = UNIT_W + LEG_GAP
+    top_leg = len(LEGS) - 1
+
+    rows = {}
+    for index, role in enumerate(LEGS):
+        inner = role == "dummy"
+        rows[index] = mos_row(cell, 0.0, index * pitch, UNIT_W, UNIT_L, UNITS, [True] + [inner] * (UNITS - 1) + [True])
+    spans, _, diff = rows[0]
+    length = diff[2]
+    bar_left = length + 1.0
+
+    # active gates: one poly ladder, closed by a rung in each outer leg gap that runs out under the IREP bar
+    low_rung = (spans[0][0], UNIT_W + RUNG_TO_GATE, bar_left + 0.45, pitch - RUNG_TO_DIFF)
+    high_rung = (spans[0][0], (top_leg - 1) * pitch + UNIT_W + RUNG_TO_DIFF,
+                 bar_left + 0.45, top_leg * pitch - RUNG_TO_GATE)
+    for left, right in spans:
+        rect(cell, POLY, left, low_rung[1], right, high_rung[3])
+    for rung in (low_rung, high_rung):
+        rect(cell, POLY, *rung)
+        contact = poly_contact(cell, bar_left + 0.165, (rung[1] + rung[3] - LICON_SIZE) / 2)
+        via_stack(cell, contact, LI, MET1)
+
+    irep_bar = rect(cell, MET1, bar_left, low_rung[1], bar_left + 0.5, high_rung[3])
+    vref_bar = rect(cell, MET1, -2.6, pitch, -2.1, top_leg * pitch + UNIT_W)
+
+    # replica legs from IREP to VREF, Mf from OUT to IN on met2 over the bars
+    for index, role in enumerate(LEGS):
+        if role == "dummy":
+            continue
+        _, contacts, _ = rows[index]
+        left = via_stack(cell, grow(contacts[0], -LI_AROUND_LICON), LI, MET1)[MET1]
+        right = via_stack(cell, grow(contacts[UNITS], -LI_AROUND_LICON), LI, MET1)[MET1]
+        if role == "replica":
+            rect(cell, MET1, vref_bar[2] - 0.01, left[1], left[2], left[3])
+            rect(cell, MET1, right[0], right[1], irep_bar[0] + 0.01, right[3])
+            continue
+        centre = index * pitch + UNIT_W / 2
+        out_via = via_stack(cell, (length + 0.15, centre - 0.075, length + 0.3, centre + 0.075), MET1, MET2)
+        in_via = via_stack(cell, (-0.45, centre - 0.075, -0.3, centre + 0.075), MET1, MET2)
+        rect(cell, MET1, right[0], right[1], out_via[MET1][2], right[3])
+        rect(cell, MET1, in_via[MET1][0], left[1], left[2], left[3])
+        out_wire = rect(cell, MET2, out_via[MET2][0], centre - 0.2, length + 3.2, centre + 0.2)
+        in_wire = rect(cell, MET2, -3.6, centre - 0.2, in_via[MET2][2], centre + 0.2)
+        label(cell, "OUT", MET2, out_wire[2] - 0.2, centre)
+        label(cell, "IN", MET2, in_wire[0] + 0.2, centre)
+
+    ring = tap_ring(cell, (-1.0, -1.2, irep_bar[2] + 0.4, top_leg * pitch + UNIT_W + 1.2), 0.5)
+
+    # dummy legs: gate, source and drain all on VSS, so LVS drops them
+    bottom = (spans[0][0], -RUNG_TO_DIFF - RUNG, spans[-1][1], -RUNG_TO_DIFF)
+    edge = top_leg * pitch + UNIT_W + RUNG_TO_DIFF
+    top = (spans[0][0], edge, spans[-1][1], edge + RUNG)
+    straps = [(ring[0], ring[1], length, UNIT_W + 0.08), (ring[0], top_leg * pitch - 0.08, length, ring[3])]
+    for rung, strap in zip((bottom, top), straps):
+        rect(cell, POLY, *rung)
+        for left, right in spans:
+            poly_contact(cell, (left + right - LICON_SIZE) / 2, (rung[1] + rung[3] - LICON_SIZE) / 2)
+        rect(cell, LI, *strap)
+
+    via_stack(cell, (1.0, ring[1] + 0.165, 3.0, ring[1] + 0.335), LI, MET1)
+    label(cell, "VSS", MET1, 2.0, ring[1] + 0.25)
+    label(cell, "IREP", MET1, (irep_bar[0] + irep_bar[2]) / 2, irep_bar[1] + 0.2)
+    label(cell, "VREF", MET1, (vref_bar[0] + vref_bar[2]) / 2, vref_bar[1] + 0.2)
+    write(cell)
+
+
+# kahu_cf
+
+MAIN_SIDE = 8.8
+TRIM_SIDES = [2.09, 3.01, 4.32]
+
+
+def feedback_capacitor():
+    cell = gdstk.Cell("kahu_cf")
+    _, main_plate, main_top = mim(cell, 0.0, 0.0, MAIN_SIDE, 1)
+
+    # trim units in a column beside the main plate, largest at the bottom
+    column = MAIN_SIDE + MIM_SPACE
+    y = 0.0
+    tops = []
+    for bit, side in reversed(list(enumerate(TRIM_SIDES))):
+        _, plate, top = mim(cell, column, y, side, -1)
+        tops.append(top)
+        tab = rect(cell, MET3, plate[2], y + side / 2 - 0.4, plate[2] + 0.8, y + side / 2 + 0.4)
+        label(cell, f"B{bit}", MET3, tab[2] - 0.2, y + side / 2)
+        y += side + MIM_SPACE
+
+    # top plates joined on met4 through a spine in the gap
+    ends = [top[1] for top in tops + [main_top]] + [top[3] for top in tops + [main_top]]
+    spine = rect(cell, MET4, MAIN_SIDE + 0.45, min(ends), column - 0.45, max(ends))
+    rect(cell, MET4, main_top[2] - 0.1, main_top[1], spine[0] + 0.1, main_top[3])
+    for top in tops:
+        rect(cell, MET4, spine[2] - 0.1, top[1], top[0] + 0.1, top[3])
+    label(cell, "IN", MET4, (spine[0] + spine[2]) / 2, (spine[1] + spine[3]) / 2)
+
+    tab = rect(cell, MET3, MAIN_SIDE / 2 - 0.4, main_plate[1] - 0.8, MAIN_SIDE / 2 + 0.4, main_plate[1])
+    label(cell, "OUT", MET3, MAIN_SIDE / 2, tab[1] + 0.2)
+    write(cell)
+
+
+# kahu_stage1
+
+ROW_END = DIFF_AROUND_LICON + LICON_SIZE + LICON_TO_GATE
+FINGER_GAP = 2 * LICON_TO_GATE + LICON_SIZE
+ISLAND_SPACE = 0.27
+TAP_WIDTH = 0.5
+RING_GAP = 1.5
+WELL_AROUND_TAP = 0.18
+BLOCK_SPACE = 1.0
+WELL_SPACE = 2.0
+EXIT = 1.0
+PAD = LICON_SIZE / 2 + LI_AROUND_LICON
+STUB = LICON_SIZE / 2 + CUTS[MCON][5]
+
+# gate straps, as distances out from the diffusion edge
+STRAP = (0.1, 0.55)
+GATE_LICON = 0.3
+GATE_LI = (0.22, 0.55)
+SPLIT_BUS = (0.75, 1.15)
+ZONE, SPLIT_ZONE = 0.75, 1.3
+
+# source and drain buses over the fingers, and the trunks beside the blocks
+BUS_MARGIN, BUS_SPACE, BUS_MAX = 0.2, 0.4, 2.0
+FEEDER = 0.4
+CHANNEL_GAP = 0.6
+TRUNK_WIDTH, TRUNK_PITCH, SUPPLY_TRUNK_WIDTH = 1.0, 1.5, 2.0
+
+# The input pair's n-well sits on its own tail. On VDD, body effect would move the tail with the supply, and the
+# pair's gate capacitance would couple that into IN.
+INPUT_WELL = "TAIL"
+
+
+@dataclass
+class Row:
+    width: float
+    length: float
+    pattern: str
+    devices: dict
+    islands: bool = False
+    dummies: bool = False
+    exit: int = -1
+    lvt: bool = False
+
+    @property
+    def split(self):
+        return len({gate for _, gate, _ in self.devices.values()}) > 1
+
+    @property
+    def zone(self):
+        return SPLIT_ZONE if self.split else ZONE
+
+    @property
+    def length_drawn(self):
+        if self.islands:
+            island = 2 * ROW_END + 2 * self.length + FINGER_GAP
+            return len(self.pattern) * (island + ISLAND_SPACE) - ISLAND_SPACE
+        gates = 2 * len(self.pattern) + (2 if self.dummies else 0)
+        return 2 * ROW_END + gates * self.length + (gates - 1) * FINGER_GAP
+
+
+# devices as (source, gate, drain)
+SINKS = {"A": ("VSS", "VBN", "FOLDP"), "B": ("VSS", "VBN", "FOLDN")}
+NMOS_CASCODES = {"A": ("FOLDP", "VBNC", "MIRROR"), "B": ("FOLDN", "VBNC", "OUT")}
+PAIR = {"A": ("TAIL", "INP", "FOLDP"), "B": ("TAIL", "INN", "FOLDN")}
+PMOS_CASCODES = {"A": ("TOPP", "VBPC", "MIRROR"), "B": ("TOPN", "VBPC", "OUT")}
+TOPS = {"A": ("VDD", "MIRROR", "TOPP"), "B": ("VDD", "MIRROR", "TOPN")}
+
+NMOS_ROWS = [
+    Row(21.1, 8, "ABABA", SINKS),
+    Row(21.1, 8, "BABAB", SINKS),
+    Row(21.1, 8, "ABABA", SINKS),
+    Row(21.1, 8, "BABAB", SINKS),
+    Row(16, 2, "ABBA", NMOS_CASCODES, islands=True),
+]
+PAIR_ROWS = [Row(20, 0.5, "ABBA" * 12, PAIR, dummies=True, lvt=True)]
+LOAD_ROWS = [
+    Row(10, 0.5, "ABBA" * 3, PMOS_CASCODES, islands=True, lvt=True),
+    Row(8, 4, "ABABABAB", TOPS, exit=1, lvt=True),
+    Row(8, 4, "BABABABA", TOPS, exit=1, lvt=True),
+    Row(6.25, 0.5, "A" * 48, {"A": ("TAILC", "VBPC", "TAIL")}, lvt=True),
+    # The tail takes the widest fingers that the latch-up reach allows, 999.9 um in all. Narrower fingers of the
+    # same device simulate with more input-referred noise.
+    Row(27.775, 2, "A" * 18, {"A": ("VDD", "VBP", "TAILC")}),
+]
+STAGE_LENGTH = max(row.length_drawn for row in NMOS_ROWS + PAIR_ROWS + LOAD_ROWS)
+
+
+def beyond(edge, sign, near, far):
+    """The span from near to far outside a diffusion edge, sign 1 above it and -1 below."""
+    return (edge + near, edge + far) if sign > 0 else (edge - far, edge - near)
+
+
+def across(cell, layer, left, right, span):
+    return rect(cell, layer, left, span[0], right, span[1])
+
+
+class Channels:
+    """Vertical met3 trunks beside the blocks, and the horizontal wires that reach them."""
+
+    def __init__(self, columns):
+        self.columns = columns
+        self.feeders = []
+
+    def feed(self, net, layer, band, start):
+        self.feeders.append((net, layer, band, start))
+
+    def draw(self, cell):
+        extents = {}
+        for net, layer, (bottom, top), start in self.feeders:
+            left, right = self.columns[net]
+            rect(cell, layer, min(start, left), bottom, max(start, right), top)
+            via_stack(cell, (left + 0.1, bottom + 0.1, right - 0.1, top - 0.1), layer, MET3)
+            low, high = extents.get(net, (bottom, top))
+            extents[net] = (min(low, bottom), max(high, top))
+        for net, (bottom, top) in extents.items():
+            rect(cell, MET3, self.columns[net][0], bottom, self.columns[net][1], top)
+        return extents
+
+
+def bus_bands(y, width, nets):
+    size = min(BUS_MAX, (width - 2 * BUS_MARGIN - (len(nets) - 1) * BUS_SPACE) / len(nets))
+    start = y + (width - len(nets) * size - (len(nets) - 1) * BUS_SPACE) / 2
+    return {net: (snap(start + index * (size + BUS_SPACE)), snap(start + index * (size + BUS_SPACE) + size))
+            for index, net in enumerate(nets)}
+
+
+def stage_row(cell, y, row, implant, channels):
+    """One row of two-finger units from x = 0, with gate straps at both ends and its buses."""
+    columns, units, dummies = [], [], []
+    if row.islands:
+        island = 2 * ROW_END + 2 * row.length + FINGER_GAP
+        for index, letter in enumerate(row.pattern):
+            source, _, drain = row.devices[letter]
+            spans, contacts, _ = mos_row(cell, index * (island + ISLAND_SPACE), y, row.width, row.length, 2,
+                                         [True] * 3, implant)
+            columns += [(contacts[0], source), (contacts[1], drain), (contacts[2], source)]
+            units.append((letter, spans[0], spans[1]))
+        # one implant over the row, as the gaps between islands are narrower than its spacing rule
+        rect(cell, implant, *grow((0.0, y, row.length_drawn, y + row.width), IMPLANT_AROUND_DIFF))
+    else:
+        ends = 1 if row.dummies else 0
+        gates = 2 * len(row.pattern) + 2 * ends
+        spans, contacts, _ = mos_row(cell, 0.0, y, row.width, row.length, gates, [True] * (gates + 1), implant)
+        (source,) = {row.devices[letter][0] for letter in row.pattern}
+        nets = [source] * (gates + 1)
+        for index, letter in enumerate(row.pattern):
+            nets[ends + 2 * index + 1] = row.devices[letter][2]
+            units.append((letter, spans[ends + 2 * index], spans[ends + 2 * index + 1]))
+        columns = [(contacts[position], net) for position, net in enumerate(nets)]
+        if row.dummies:
+            dummies = [(spans[0], contacts[0]), (spans[-1], contacts[gates])]
+
+    # sources and drains: met1 on every contact column, met2 buses over the fingers
+    order = []
+    for _, net in columns:
+        if net not in order:
+            order.append(net)
+    bands = bus_bands(y, row.width, order)
+    starts = {}
+    for box, net in columns:
+        filled = grow(box, -LI_AROUND_LICON)
+        via_stack(cell, filled, LI, MET1)
+        bottom, top = bands[net]
+        via_stack(cell, (filled[0], bottom + 0.1, filled[2], top - 0.1), MET1, MET2)
+        starts.setdefault(net, filled[0] - 0.1)
+    for net, band in bands.items():
+        channels.feed(net, MET2, band, starts[net])
+
+    # gates, strapped at both ends
+    for edge, sign in ((y, -1), (y + row.width, 1)):
+        if row.split:
+            strap_split(cell, edge, sign, row, units, dummies, channels)
+        else:
+            strap_shared(cell, edge, sign, row, units, channels)
+
+
+def strap_shared(cell, edge, sign, row, units, channels):
+    """One poly bar over every gate, contacted above each drain, li along the contacts and met1 to the trunk."""
+    across(cell, POLY, units[0][1][0], units[-1][2][1], beyond(edge, sign, *STRAP))
+    low = beyond(edge, sign, GATE_LICON, GATE_LICON + LICON_SIZE)[0]
+    centres = [(first[0] + second[1]) / 2 for _, first, second in units]
+    for centre in centres:
+        poly_contact(cell, centre - LICON_SIZE / 2, low)
+    if row.exit < 0:
+        contact = (-EXIT, low, -EXIT + LICON_SIZE, low + LICON_SIZE)
+    else:
+        contact = (row.length_drawn + EXIT - LICON_SIZE, low, row.length_drawn + EXIT, low + LICON_SIZE)
+    band = beyond(edge, sign, *GATE_LI)
+    across(cell, LI, min(contact[0], centres[0] - PAD), max(contact[2], centres[-1] + PAD), band)
+    via_stack(cell, contact, LI, MET1)
+    middle = low + LICON_SIZE / 2
+    channels.feed(row.devices[row.pattern[0]][1], MET1, (middle - FEEDER / 2, middle + FEEDER / 2),
+                  (contact[0] + contact[2]) / 2)
+
+
+def strap_split(cell, edge, sign, row, units, dummies, channels):
+    """Pair gates: a poly loop around each unit's drain, A gates on li to the left and B gates on met1 to the
+    right, both in the same band."""
+    low = beyond(edge, sign, GATE_LICON, GATE_LICON + LICON_SIZE)[0]
+    left_bus = beyond(edge, sign, SPLIT_BUS[0], SPLIT_BUS[1] - 0.05)
+    left_stub = beyond(edge, sign, GATE_LI[0], SPLIT_BUS[1] - 0.05)
+    right_stub = beyond(edge, sign, GATE_LICON - 0.06, SPLIT_BUS[0] + 0.05)
+    lefts, rights = [], []
+    for letter, first, second in units:
+        centre = (first[0] + second[1]) / 2
+        across(cell, POLY, first[0], second[1], beyond(edge, sign, *STRAP))
+        contact = poly_contact(cell, centre - LICON_SIZE / 2, low)
+        if letter == "A":
+            across(cell, LI, centre - PAD, centre + PAD, left_stub)
+            lefts.append(centre)
+        else:
+            via_stack(cell, contact, LI, MET1)
+            across(cell, MET1, centre - STUB, centre + STUB, right_stub)
+            rights.append(centre)
+
+    # dummies: gate, both sides and well all on the tail, so LVS drops them
+    for span, outer in dummies:
+        centre = (span[0] + span[1]) / 2
+        across(cell, POLY, span[0], span[1], beyond(edge, sign, 0.0, STRAP[1]))
+        poly_contact(cell, centre - LICON_SIZE / 2, low)
+        pad = beyond(edge, sign, *GATE_LI)
+        column = (outer[3] - 0.1, pad[1]) if sign > 0 else (pad[0], outer[1] + 0.1)
+        across(cell, LI, outer[0], outer[2], column)
+        across(cell, LI, min(outer[0], centre - PAD), max(outer[2], centre + PAD), pad)
+
+    middle = (left_bus[0] + left_bus[1]) / 2
+    contact = (-EXIT, middle - LICON_SIZE / 2, -EXIT + LICON_SIZE, middle + LICON_SIZE / 2)
+    across(cell, LI, -EXIT, lefts[-1] + PAD, left_bus)
+    via_stack(cell, contact, LI, MET1)
+    channels.feed(row.devices["A"][1], MET1, (middle - FEEDER / 2, middle + FEEDER / 2), -EXIT + LICON_SIZE / 2)
+    channels.feed(row.devices["B"][1], MET1, beyond(edge, sign, *SPLIT_BUS), rights[0] - STUB)
+
+
+def stage_block(cell, y, rows, net, implant, channels, well=False):
+    """Rows stacked from y between tap strips inside a tap ring on net; returns the ring's outer box."""
+    tap_implant = NSDM if implant == PSDM else PSDM
+    left, right = -RING_GAP, STAGE_LENGTH + RING_GAP
+    bottom = y + TAP_WIDTH
+    cursor = bottom
+    strips = []
+    for index, row in enumerate(rows):
+        if index:
+            strips.append(tap_strip(cell, (left, cursor, right, cursor + TAP_WIDTH), tap_implant))
+            cursor += TAP_WIDTH
+        if row.lvt:
+            rect(cell, LVTN, left + 0.3, cursor, row.length_drawn + 1.2, cursor + 2 * row.zone + row.width)
+        cursor += row.zone
+        stage_row(cell, cursor, row, implant, channels)
+        cursor += row.width + row.zone
+    ring = tap_ring(cell, (left, bottom, right, cursor), TAP_WIDTH, tap_implant)
+    if well:
+        rect(cell, NWELL, *grow(ring, WELL_AROUND_TAP))
+
+    # ring and strips reach their trunk from the ring's right side
+    for strip in [(left, ring[1], right, bottom)] + strips + [(left, cursor, right, ring[3])]:
+        middle = (strip[1] + strip[3]) / 2
+        inset = right + (TAP_WIDTH - LICON_SIZE) / 2
+        contact = (inset, middle - LICON_SIZE / 2, inset + LICON_SIZE, middle + LICON_SIZE / 2)
+        via_stack(cell, contact, LI, MET1)
+        channels.feed(net, MET1, (middle - FEEDER / 2, middle + FEEDER / 2), right + TAP_WIDTH / 2)
+    return ring
+
+
+def first_stage():
+    cell = gdstk.Cell("kahu_stage1")
+    right = STAGE_LENGTH + RING_GAP + TAP_WIDTH + WELL_AROUND_TAP + CHANNEL_GAP
+    left = -RING_GAP - TAP_WIDTH - WELL_AROUND_TAP - CHANNEL_GAP - TRUNK_WIDTH
+    lanes = [["FOLDP", "TOPP"], ["MIRROR", "TAILC"], ["FOLDN", "TOPN"], ["OUT"], ["INN"], ["TAIL"]]
+    columns = {net: (right + index * TRUNK_PITCH, right + index * TRUNK_PITCH + TRUNK_WIDTH)
+               for index, nets in enumerate(lanes) for net in nets}
+    supply = right + len(lanes) * TRUNK_PITCH
+    columns.update({net: (supply, supply + SUPPLY_TRUNK_WIDTH) for net in ("VSS", "VDD")})
+    columns.update({net: (left, left + TRUNK_WIDTH) for net in ("VBN", "VBNC", "INP", "VBPC", "VBP")})
+    channels = Channels(columns)
+
+    nmos = stage_block(cell, 0.0, NMOS_ROWS, "VSS", NSDM, channels)
+    pair = stage_block(cell, nmos[3] + BLOCK_SPACE + WELL_AROUND_TAP, PAIR_ROWS, INPUT_WELL, PSDM, channels,
+                       well=True)
+    stage_block(cell, pair[3] + 2 * WELL_AROUND_TAP + WELL_SPACE, LOAD_ROWS, "VDD", PSDM, channels, well=True)
+    extents = channels.draw(cell)
+
+    for net in ("VDD", "VSS", "INP", "INN", "OUT", "VBP", "VBPC", "VBN", "VBNC"):
+        bottom, top = extents[net]
+        label(cell, net, MET3, sum(columns[net]) / 2, (bottom + top) / 2)
+    write(cell)
+
+
+if __name__ == "__main__":
+    feedback()
+    feedback_capacitor()
+    first_stage()

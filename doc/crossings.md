@@ -1,0 +1,82 @@
+# Corner crossings
+
+The five locked corners move the passives together with the transistors. Slow silicon always runs at 1.62 V with the poly resistors and the MIM on their high side, and fast silicon always runs at 1.98 V with both on their low side. The specification gives supply and temperature as ranges (1.62 to 1.98 V, 0 to 70 C), and the kit's transistor and passive corners vary independently, so a die can just as well combine them the other way. Before we call the corners closed, the shortest bench of every block is run once at four crossings that the locked set never reaches:
+
+| Corner | Process | VDD | Temperature | res and cap |
+|---|---|---|---|---|
+| `slow_cold_nominal_passives` | ss | 1.62 V | 0 C | typical |
+| `fast_hot_low_supply` | ff | 1.62 V | 70 C | typical |
+| `slow_hot_passives_low` | ss | 1.62 V | 70 C | low |
+| `fast_cold_passives_high` | ff | 1.98 V | 0 C | high |
+
+The passives matter in two places. Cf, the trim units and the injection units are MIM, so the MIM corner sets how far the trim search has to reach (about -12.6 % and +13.6 % on the 0.2 pF total). The Miller nulling resistor in stage 2 (`XRZ`), the 1 Mohm reset path in `kahu_cfswitch` and the bias filter resistors are `res_high_po`, so the resistor corner moves the stage-2 zero and the reset zero. The last two crossings put the low passives on the slowest transistors and the high passives on the fastest, so the trim ends up at one end of its range (code 7 or code 1) while the loop runs at its slowest or fastest. The second crossing puts fast transistors at 1.62 V and 70 C, which checks that the fast corner does not rely on the extra 0.36 V of supply for its headroom and rise time.
+
+## Running the crossings
+
+    make crossings
+
+The target builds first (`make build`, which writes the drawn cells' GDS) and then runs eight benches at each of the four corners. It runs four simulations at a time by default (`CROSSING_JOBS`), each with one ngspice thread.
+
+| Configuration | Bench | Blocks | Figures |
+|---|---|---|---|
+| `crossings/kahu_crossings.toml` | `pulse` | whole amplifier | gain after trim, trim code, rise, overshoot, Isat from the decay |
+| | `loop` | whole amplifier | phase margin at 0 and 10 pF, test bus off and on, and with RST high |
+| | `headroom` | bias, both stages, follower | least V_DS - V_DS,sat, idle and at the 60 fC peak |
+| | `supply` | whole amplifier | largest VDD-to-OUT gain, 10 kHz to 1 MHz |
+| | `startup` | whole amplifier | power-up to settled OUT and replica gate |
+| | `inject` | injection units, plate drivers, amplifier | injection error at codes 1 to 7 |
+| `crossings/kahu_feedback_crossings.toml` | `feedback` | `kahu_feedback` | Mf saturation current |
+| `crossings/kahu_cf_crossings.toml` | `cf` | `kahu_cf` | capacitance error against the kit's MIM law |
+
+Each configuration includes its counterpart in `signoff/` and `crossings/corners.toml`, which holds the four corners. The configurations live outside `signoff/`, so CI never picks them up, and they are meant for `signoff sim` only. Include paths are taken from the project root, so every command must be started there. An included corner can only be given `lib`, `extra_lib` or `rcx`, which is why the crossings have names of their own rather than reusing the locked ones.
+
+Every run has this form (here `pulse` at `fast_hot_low_supply`):
+
+    signoff sim crossings/kahu_crossings.toml pulse --corner fast_hot_low_supply --samples 0 -j 1 --out build/crossings/runs/kahu.pulse.fast_hot_low_supply
+
+`--samples 0` leaves out the mismatch rows (`isat_mismatch`, `injection_mismatch`), so each bench runs once per condition. We give each run its own `--out` because `signoff sim` otherwise writes every corner of a bench to `build/signoff/NAME.sim.BENCH` and refuses a second run there while the first one holds the folder. The printed lines of each run, with the command and its exit status, go to `build/crossings/CONFIG.BENCH.CORNER.log`, and `build/crossings/crossings.log` collects all of them. A run whose figure line holds no `name=number` (an ngspice error, a crash or a failed measure) is marked `FAILED: no figure` in its log and makes the target fail after every other run has finished. A missed row is printed in the summary but does not fail the target.
+
+In `kahu_crossings`, `kahu_feedback` and `kahu_cf` are simulated from their extracted layout, because `signoff/kahu.toml` gives both a `layout` key. Every other block (`kahu_bias`, `kahu_stage1`, `kahu_stage2`, `kahu_follower`, `kahu_cfswitch`, `kahu_inject`, `kahu_testbus` and the kit inverter) is the schematic. Note that `kahu_stage1` is drawn but has no `layout` key in `signoff/kahu.toml` yet, so it is still the schematic here. The two cell configurations simulate their cell from the extracted layout only. Each log ends with the list of extracted netlists that the run used.
+
+## Results
+
+The figures below come from `make crossings`, started on Thu Dec 24 01:22:19 UTC 2026 and finished at 01:24:50 (2 min 32 s with four runs at a time). All 32 runs gave figures and exited with status 0. Amplifier figures are from the schematic with `kahu_feedback` and `kahu_cf` extracted, and the `feedback` and `cf` figures are from the extracted cells.
+
+| Figure | Limit | slow_cold_nominal_passives | fast_hot_low_supply | slow_hot_passives_low | fast_cold_passives_high |
+|---|---|---|---|---|---|
+| `pulse.gain_mv_fc` | 4.5 to 5.5 | 4.965 | 4.956 | 4.992 | 5.099 |
+| `pulse.trim_code` | | 4 | 4 | 7 | 1 |
+| `pulse.rise_ns` | ≤ 250 | 117.7 | 180.8 | 114.8 | 158.9 |
+| `pulse.rise_ns`, stretch | ≤ 150 | 117.7 | 180.8, missed | 114.8 | 158.9, missed |
+| `pulse.overshoot_pct` | ≤ 5 | 0 | 0 | 0 | 0 |
+| `pulse.isat_na` | 0.8 to 1.2 | 0.926 | 1.011 | 0.931 | 0.998 |
+| `headroom.margin_mv` | ≥ 50 | 90.7 | 86.6 | 100.3 | 84.5 |
+| `supply.rejection_vv` | ≤ 0.1 | 0.059 | 0.082 | 0.086 | 0.039 |
+| `startup.settle_us` | ≤ 500 | 46.6 | 39.4 | 39.9 | 37.3 |
+| `inject.error_pct` | ≤ 3 | 0.198 | 0.262 | 0.301 | 0.187 |
+| `feedback.isat_na` | 0.9 to 1.1 | 0.983 | 0.989 | 0.987 | 0.985 |
+| `cf.error_pct` | ≤ 2 | 0.695 | 0.695 | 0.805 | 0.604 |
+
+Loop phase margin in degrees (limit 55 for both rows):
+
+| Condition | slow_cold_nominal_passives | fast_hot_low_supply | slow_hot_passives_low | fast_cold_passives_high |
+|---|---|---|---|---|
+| 0 pF, test bus off | 80.0 | 75.9 | 59.9 | 92.8 |
+| 10 pF, test bus off | 87.1 | 87.0 | 83.4 | 89.8 |
+| 0 pF, test bus on | 76.5 | 72.1 | 56.4 | 89.1 |
+| 10 pF, test bus on | 85.7 | 85.9 | 81.8 | 88.8 |
+| 0 pF, RST high | 78.3 | 73.4 | 57.8 | 90.9 |
+| 10 pF, RST high | 70.8 | 63.5 | 64.4 | 70.1 |
+
+## Misses and open points
+
+No binding row was missed and no run failed. The stretch rise-time row (`rise_stretch`, at most 150 ns) was missed at two crossings, and it gates nothing:
+
+| Run | Corner | Figure | Log line |
+|---|---|---|---|
+| `kahu` `pulse` | `fast_hot_low_supply` | 180.8 ns | `row rise_stretch, missed on the schematic: 180.784 ns (at most 150) at fast_hot_low_supply` |
+| `kahu` `pulse` | `fast_cold_passives_high` | 158.9 ns | `row rise_stretch, missed on the schematic: 158.938 ns (at most 150) at fast_cold_passives_high` |
+
+Two results deserve a look before the corners are closed, although both meet their rows. The loop margin at `slow_hot_passives_low` with no sensor is 56.4 degrees with the test bus on and 57.8 degrees with RST high, within 1.4 and 2.8 degrees of the limit, and it is the lowest margin of any run here. The slowest rise time (180.8 ns) is at `fast_hot_low_supply`, not at a slow corner, so fast silicon at low supply is the rise-time corner of these four.
+
+Nothing here was mended, and these crossings are not rows of any configuration in `signoff/`.
