@@ -28,7 +28,7 @@ The target builds first (`make build`, which writes the drawn cells' GDS) and th
 | `crossings/kahu_feedback_crossings.toml` | `feedback` | `kahu_feedback` | Mf saturation current |
 | `crossings/kahu_cf_crossings.toml` | `cf` | `kahu_cf` | capacitance error against the kit's MIM law |
 
-Each configuration includes its counterpart in `signoff/` and `crossings/corners.toml`, which holds the four corners. The configurations live outside `signoff/`, so CI never picks them up, and they are meant for `signoff sim` only. Include paths are taken from the project root, so every command must be started there. An included corner can only be given `lib`, `extra_lib` or `rcx`, which is why the crossings have names of their own rather than reusing the locked ones.
+Each configuration includes its counterpart in `signoff/` and `crossings/corners.toml`, which holds three of the corners. The fourth, `slow_hot_passives_low`, is in `crossings/slow_hot_passives_low.toml`, which `signoff/kahu.toml` includes as a sixth corner and the two cell configurations here include directly. The configurations live outside `signoff/`, so CI never picks them up, and they are meant for `signoff sim` only. Include paths are taken from the project root, so every command must be started there. An included corner can only be given `lib`, `extra_lib` or `rcx`, which is why the crossings have names of their own rather than reusing the locked ones.
 
 Every run has this form (here `pulse` at `fast_hot_low_supply`):
 
@@ -36,11 +36,57 @@ Every run has this form (here `pulse` at `fast_hot_low_supply`):
 
 `--samples 0` leaves out the mismatch rows (`isat_mismatch`, `injection_mismatch`), so each bench runs once per condition. We give each run its own `--out` because `signoff sim` otherwise writes every corner of a bench to `build/signoff/NAME.sim.BENCH` and refuses a second run there while the first one holds the folder. The printed lines of each run, with the command and its exit status, go to `build/crossings/CONFIG.BENCH.CORNER.log`, and `build/crossings/crossings.log` collects all of them. A run whose figure line holds no `name=number` (an ngspice error, a crash or a failed measure) is marked `FAILED: no figure` in its log and makes the target fail after every other run has finished. A missed row is printed in the summary but does not fail the target.
 
-In `kahu_crossings`, `kahu_feedback` and `kahu_cf` are simulated from their extracted layout, because `signoff/kahu.toml` gives both a `layout` key. Every other block (`kahu_bias`, `kahu_stage1`, `kahu_stage2`, `kahu_follower`, `kahu_cfswitch`, `kahu_inject`, `kahu_testbus` and the kit inverter) is the schematic. Note that `kahu_stage1` is drawn but has no `layout` key in `signoff/kahu.toml` yet, so it is still the schematic here. The two cell configurations simulate their cell from the extracted layout only. Each log ends with the list of extracted netlists that the run used.
+In `kahu_crossings`, `kahu_stage1`, `kahu_feedback` and `kahu_cf` are simulated from their extracted layout, because `signoff/kahu.toml` gives them a `layout` key. Every other block (`kahu_bias`, `kahu_stage2`, `kahu_follower`, `kahu_cfswitch`, `kahu_inject`, `kahu_testbus` and the kit inverter) is the schematic. The two cell configurations simulate their cell from the extracted layout only. Each log ends with the list of extracted netlists that the run used.
 
 ## Results
 
-The figures below come from `make crossings`, started on Thu Dec 24 01:22:19 UTC 2026 and finished at 01:24:50 (2 min 32 s with four runs at a time). All 32 runs gave figures and exited with status 0. Amplifier figures are from the schematic with `kahu_feedback` and `kahu_cf` extracted, and the `feedback` and `cf` figures are from the extracted cells.
+Three sets of runs were made. The last one holds for the design as it stands.
+
+### Last run, with the first stage drawn
+
+`make crossings`, started on Thu Dec 24 02:37:26 UTC 2026 and finished at 02:43:04 (5 min 38 s, four runs at a time, while other simulations shared the machine). All 32 runs gave figures and exited with status 0. `kahu_stage1`, `kahu_feedback` and `kahu_cf` are simulated from their extracted layout and every other block from the schematic. The `feedback` and `cf` figures come from the extracted cells.
+
+| Figure | Limit | slow_cold_nominal_passives | fast_hot_low_supply | slow_hot_passives_low | fast_cold_passives_high |
+|---|---|---|---|---|---|
+| `pulse.gain_mv_fc` | 4.5 to 5.5 | 4.966 | 4.954 | 4.994 | 5.099 |
+| `pulse.trim_code` | | 4 | 4 | 7 | 1 |
+| `pulse.rise_ns` | ≤ 250 | 121.1 | 201.3 | 118.9 | 163.3 |
+| `pulse.rise_ns`, stretch | ≤ 150 | 121.1 | 201.3, missed | 118.9 | 163.3, missed |
+| `pulse.overshoot_pct` | ≤ 5 | 0 | 0 | 0 | 0 |
+| `pulse.isat_na` | 0.8 to 1.2 | 0.927 | 1.012 | 0.932 | 0.998 |
+| `headroom.margin_mv` | ≥ 50 | 102.1 | 67.1 | 117.4 | 109.4 |
+| `supply.rejection_vv` | ≤ 0.1 | 0.060 | 0.097 | 0.090 | 0.036 |
+| `startup.settle_us` | ≤ 500 | 47.0 | 39.4 | 39.9 | 37.3 |
+| `inject.error_pct` | ≤ 3 | 0.198 | 0.272 | 0.316 | 0.202 |
+| `feedback.isat_na` | 0.9 to 1.1 | 0.983 | 0.989 | 0.987 | 0.985 |
+| `cf.error_pct` | ≤ 2 | 0.695 | 0.695 | 0.805 | 0.604 |
+
+Loop phase margin in degrees (limit 55 for both rows):
+
+| Condition | slow_cold_nominal_passives | fast_hot_low_supply | slow_hot_passives_low | fast_cold_passives_high |
+|---|---|---|---|---|
+| 0 pF, test bus off | 89.0 | 83.2 | 68.2 | 100.5 |
+| 10 pF, test bus off | 88.8 | 88.3 | 84.3 | 91.8 |
+| 0 pF, test bus on | 85.2 | 79.2 | 64.1 | 96.8 |
+| 10 pF, test bus on | 87.4 | 87.3 | 82.8 | 90.7 |
+| 0 pF, RST high | 87.1 | 80.2 | 65.7 | 98.6 |
+| 10 pF, RST high | 72.6 | 63.0 | 65.1 | 72.2 |
+
+### Single loop runs that missed
+
+The drawn first stage first missed its own noise row at fast_hot (5.62 nV/√Hz against 5.5), because the NMOS cascodes (32/1) added their flicker at the folding nodes. Longer cascodes cost loop margin, and the loop was rerun at `slow_hot_passives_low` alone, with the first stage as schematic:
+
+| Change | Command | Worst phase margin | Row |
+|---|---|---|---|
+| NMOS cascodes 96/3 | `signoff sim crossings/kahu_crossings.toml loop --corner slow_hot_passives_low --samples 0` | 51.1 deg (0 pF, test bus on), 52.3 deg with RST high | missed |
+| NMOS cascodes 64/2 | the same | 54.6 deg (0 pF, test bus on) | missed |
+| NMOS cascodes 64/2, nulling resistor 3 kohm in place of 2.5 kohm | the same | 66.2 deg | met |
+
+The nulling resistor now puts the stage-2 zero lower, which gives the margin back at every corner (`doc/failures.md`). This crossing is kept as a sixth corner of `signoff/kahu.toml` (`crossings/slow_hot_passives_low.toml`), so CI holds every row there.
+
+### First run, before the repairs above
+
+The first run was `make crossings`, started on Thu Dec 24 01:22:19 UTC 2026 and finished at 01:24:50 (2 min 32 s with four runs at a time). All 32 runs gave figures and exited with status 0. Amplifier figures are from the schematic with `kahu_feedback` and `kahu_cf` extracted, and the `feedback` and `cf` figures are from the extracted cells. No binding row was missed. The loop margin at `slow_hot_passives_low` with no sensor (56.4 degrees, test bus on) was the lowest of any run.
 
 | Figure | Limit | slow_cold_nominal_passives | fast_hot_low_supply | slow_hot_passives_low | fast_cold_passives_high |
 |---|---|---|---|---|---|
@@ -57,7 +103,7 @@ The figures below come from `make crossings`, started on Thu Dec 24 01:22:19 UTC
 | `feedback.isat_na` | 0.9 to 1.1 | 0.983 | 0.989 | 0.987 | 0.985 |
 | `cf.error_pct` | ≤ 2 | 0.695 | 0.695 | 0.805 | 0.604 |
 
-Loop phase margin in degrees (limit 55 for both rows):
+Loop phase margin in degrees:
 
 | Condition | slow_cold_nominal_passives | fast_hot_low_supply | slow_hot_passives_low | fast_cold_passives_high |
 |---|---|---|---|---|
@@ -70,13 +116,11 @@ Loop phase margin in degrees (limit 55 for both rows):
 
 ## Misses and open points
 
-No binding row was missed and no run failed. The stretch rise-time row (`rise_stretch`, at most 150 ns) was missed at two crossings, and it gates nothing:
+No binding row is missed in the last run and no run failed there. The stretch rise-time row (`rise_stretch`, at most 150 ns) is missed at two crossings, and it gates nothing:
 
 | Run | Corner | Figure | Log line |
 |---|---|---|---|
-| `kahu` `pulse` | `fast_hot_low_supply` | 180.8 ns | `row rise_stretch, missed on the schematic: 180.784 ns (at most 150) at fast_hot_low_supply` |
-| `kahu` `pulse` | `fast_cold_passives_high` | 158.9 ns | `row rise_stretch, missed on the schematic: 158.938 ns (at most 150) at fast_cold_passives_high` |
+| `kahu` `pulse` | `fast_hot_low_supply` | 201.3 ns | `row rise_stretch, missed on the schematic: 201.316 ns (at most 150) at fast_hot_low_supply` |
+| `kahu` `pulse` | `fast_cold_passives_high` | 163.3 ns | `row rise_stretch, missed on the schematic: 163.3 ns (at most 150) at fast_cold_passives_high` |
 
-Two results deserve a look before the corners are closed, although both meet their rows. The loop margin at `slow_hot_passives_low` with no sensor is 56.4 degrees with the test bus on and 57.8 degrees with RST high, within 1.4 and 2.8 degrees of the limit, and it is the lowest margin of any run here. The slowest rise time (180.8 ns) is at `fast_hot_low_supply`, not at a slow corner, so fast silicon at low supply is the rise-time corner of these four.
-
-Nothing here was mended, and these crossings are not rows of any configuration in `signoff/`.
+signoff labels these rows "on the schematic" because most blocks still are. The slowest rise (201 ns) is at `fast_hot_low_supply`, not at a slow corner, so fast silicon at low supply is the rise-time corner of these four. The supply gain there (0.097 V/V) is the closest figure to its limit.

@@ -55,3 +55,9 @@ A 1 uA replica boost while RST is high put about 100 nA through Mf, whose resist
 
 ## Tail in triode at slow_cold after adding its cascode
 The first tail cascode (400/0.5) left the tail 40 mV of margin at slow_cold, and the extra tail current it no longer drew moved into the cascode branches, where the mirror tops fell to 42 mV. The cascode is now 600/0.5 and the top device of the PMOS cascode line is 6/4, which leaves every device at least 50 mV.
+
+## First-stage noise row missed at fast_hot
+The drawn first stage read 5.62 nV/√Hz at 160 kHz at fast_hot against the 5.5 row, and its schematic 5.60. The NMOS cascodes (32/1) added their flicker at the folding nodes, which the pair's output conductance at L = 0.5 holds at only about 1.5 kohm. At 64/2 the row reads 5.23 on the extracted cell.
+
+## Loop margin at ss with low passives
+With the longer cascodes the loop at the crossing of ss transistors with low resistors and capacitors (1.62 V, 70 C) had 54.6 degrees with no sensor and the test bus on, and 51.1 degrees at 96/3. The low MIM corner raises the loop's bandwidth while the slow transistors lower the stage-2 pole. The nulling resistor went from 2.5 to 3 kohm, which moves the stage-2 zero down to where it leads, and the margin there is now 64 degrees. That crossing is now a corner of the main configuration.
