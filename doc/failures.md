@@ -36,13 +36,13 @@ The 30/30 MOS capacitors first drawn for the bias line filters have no model in 
 The first unit-device feed took one 1/2 PMOS off the 10/2 reference diode for 1 µA, and a 400/4 diode onto one 4/4 device for the 1:100 step. Narrow-width effects set the current, not the width ratio: the 1/2 unit gave 1.64 µA, the feed 24 nA and Isat 2.4 nA at typical. The feed is now three 10:1 steps, each mirroring ten equal instances onto one more of the same size, so every ratio holds at equal current density. Isat with exactly the feed then runs from 0.95 to 1.02 nA over the five corners.
 
 ## ENC up to 359 e with the pair's well on its tail
-Moving the input pair's bulks to the tail removed the body effect but let the tail node's noise reach IN through the pair's gate capacitance. The 140 kohm VBP filter resistor alone then gave 120 e at typical. The VBP and VBN filters are now 1 Mohm with 27 pF (near 6 kHz). The sinks had to run at gm/Id near 6 to fit the folding-node window, which raised their white noise, so the tail went from 700 to 1000 uA. ENC is back to 319 to 322 e at typical.
+Moving the input pair's bulks to the tail removed the body effect but let the tail node's noise reach IN through the pair's gate capacitance. The 140 kohm VBP filter resistor alone then gave 120 e at typical. The VBP and VBN filters are now 1 Mohm with 27 pF (near 6 kHz). The sinks had to run at gm/Id near 6 to fit the folding-node window, which raised their white noise, so the tail went from 700 to 1000 uA. ENC came back to 319 e at typical, and to 312 e after the longer NMOS cascodes below.
 
 ## Sinks at 520 uA after widening
 Widening the folding sinks from 198/8 to 260/8 to lower their Vdsat raised their current to 520 uA, because VBN still came from the 4.95/8 diode at 10 uA. The VBN diode and every 10 uA copy on VBN now scale with the sinks (7.5/8 against 422/8).
 
 ## Supply gain of 0.0997 V/V at fast_hot
-With the pair's well on its tail the VDD-to-OUT gain was 0.05 to 0.0997 V/V, right at the 0.1 limit at fast_hot. Half of it came from the tail's channel-length modulation, which moved the tail node, and so the pair's gate capacitance, with VDD. A replacement by an ideal current source halved the gain. The tail now has an lvt cascode on VBPC, and the largest gain is 0.086 V/V (slow_hot).
+With the pair's well on its tail the VDD-to-OUT gain was 0.05 to 0.0997 V/V, right at the 0.1 limit at fast_hot. Half of it came from the tail's channel-length modulation, which moved the tail node, and so the pair's gate capacitance, with VDD. A replacement by an ideal current source halved the gain. The tail now has an lvt cascode on VBPC, and the largest gain over the five corners became 0.086 V/V (slow_hot).
 
 ## Start-up latched at a rail
 With the slow bias filters and the 10 nA replica feed, the amplifier was not working yet when RST was released 20 us after the supply ramp. IN was left 0.15 V away from VREF, OUT went to a rail and Mf needed milliseconds to bring it back, so `startup` read more than 515 us at both fast corners. While RST is high the filter resistors are now shorted and the replica gets an extra current, and start-up takes 38 to 47 us.
@@ -54,7 +54,7 @@ The first VBP bypass was a PMOS switch. Its source and drain sit near 0.54 V, so
 A 1 uA replica boost while RST is high put about 100 nA through Mf, whose resistance (260 kohm) in parallel with the 1 Mohm reset path brought the feedback zero near the crossover. `phase_margin_reset` read 43 degrees at fast_hot. The boost is now about 100 nA, and the row reads 61 degrees there.
 
 ## Tail in triode at slow_cold after adding its cascode
-The first tail cascode (400/0.5) left the tail 40 mV of margin at slow_cold, and the extra tail current it no longer drew moved into the cascode branches, where the mirror tops fell to 42 mV. The cascode is now 600/0.5 and the top device of the PMOS cascode line is 6/4, which leaves every device at least 50 mV.
+The first tail cascode (400/0.5) left the tail 40 mV of margin at slow_cold. With the cascode the tail also lost the extra current that channel-length modulation had given it, so more of the sinks' current flowed through the cascode branches, and the mirror tops fell to 42 mV. The cascode is now 600/0.5 and the top device of the PMOS cascode line is 6/4, which leaves every device at least 50 mV.
 
 ## First-stage noise row missed at fast_hot
 The drawn first stage read 5.62 nV/√Hz at 160 kHz at fast_hot against the 5.5 row, and its schematic 5.60. The NMOS cascodes (32/1) added their flicker at the folding nodes, which the pair's output conductance at L = 0.5 holds at only about 1.5 kohm. At 64/2 the row reads 5.23 on the extracted cell.
