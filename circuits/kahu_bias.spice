@@ -23,7 +23,7 @@ XCBP8 VDD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 p
 
 * 10 uA into the sink diode
 XPN VBN_RAW VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* one 10 uA unit of the stage-1 sinks (198/8 carries 400 uA)
+* one 10 uA unit of the stage-1 sinks, whose 422/8 carry 560 uA
 XNDIODE VBN_RAW VBN_RAW VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=8 ad=2.175 as=2.175 pd=15.58 ps=15.58
 
 * VBN line filter, corner near 6 kHz as for VBP
@@ -37,11 +37,14 @@ XCBN6 VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 p
 XCBN7 VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCBN8 VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* NMOS cascode line, weak diode puts the folding nodes near 0.4 V
+* NMOS cascode line, a long diode of the sinks' kind puts the folding nodes
+* near 0.35 V
 XPNC VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XNCASC VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* PMOS cascode line, weak lvt diode sets VSG near 1.15 V
+* PMOS cascode line, a replica of a mirror top (XPCT) above a replica of the
+* PMOS cascode (XPCC), each near its own current density, so the line follows
+* both devices. XPCT sits at the edge of triode by design.
 XPCT PCMID VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=13.58 ps=13.58
 XPCC VBPC VBPC PCMID VDD sky130_fd_pr__pfet_01v8_lvt w=17 l=0.5 ad=4.93 as=4.93 pd=34.58 ps=34.58
 XNPC VBPC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=8 ad=2.175 as=2.175 pd=15.58 ps=15.58
