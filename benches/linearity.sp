@@ -2,21 +2,11 @@
 .include $ROOT/circuits/kahu_csa.spice
 .include $ROOT/benches/kahu_env.spice
 .include $ROOT/benches/kahu_dut.spice
+.include $ROOT/benches/kahu_pins.spice
 
 * sensor, 10 ns charge pulse pulled out of IN at 3 us
 CDET in vref 10p
 ISENSOR in vref pulse(0 3u 3u 1n 1n 9n 1)
-
-* static pins, test mode off, trim code 4 for the calibration pulse
-VDRIVETEST drive_test_en 0 {vdd}
-VDRIVEINJ0 drive_inj0 0 {vdd}
-VDRIVEINJ1 drive_inj1 0 {vdd}
-VDRIVEINJ2 drive_inj2 0 {vdd}
-VDRIVETRIM0 drive_trim0 0 {vdd}
-VDRIVETRIM1 drive_trim1 0 {vdd}
-VDRIVETRIM2 drive_trim2 0 0
-VDRIVERST drive_rst 0 {vdd}
-VDRIVEATB drive_atb_en 0 {vdd}
 
 .save v(out) v(vdd)
 

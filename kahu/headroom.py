@@ -59,17 +59,6 @@ STIMULUS = """\
 * sensor, 10 ns charge pulse pulled out of IN
 CDET in vref 10p
 ISENSOR in vref pulse(0 {charge/10n} $start 1n 1n 9n 1)
-
-* static pins, test mode off, trim code 4
-VDRIVETEST drive_test_en 0 {vdd}
-VDRIVEINJ0 drive_inj0 0 {vdd}
-VDRIVEINJ1 drive_inj1 0 {vdd}
-VDRIVEINJ2 drive_inj2 0 {vdd}
-VDRIVETRIM0 drive_trim0 0 {vdd}
-VDRIVETRIM1 drive_trim1 0 {vdd}
-VDRIVETRIM2 drive_trim2 0 0
-VDRIVERST drive_rst 0 {vdd}
-VDRIVEATB drive_atb_en 0 {vdd}
 """
 
 
@@ -267,7 +256,8 @@ def deck_text(header, netlist, devices, root=ROOT):
     """The run's deck. The netlist comes before the circuits because ngspice
     keeps the first definition of a subcircuit, and the cells must be signoff's."""
     includes = [header, netlist, root / "circuits" / "kahu_csa.spice",
-                root / "benches" / "kahu_env.spice", root / "benches" / "kahu_dut.spice"]
+                root / "benches" / "kahu_env.spice", root / "benches" / "kahu_dut.spice",
+                root / "benches" / "kahu_pins.spice"]
     lines = ["* kahu headroom: saturation margin idle and at the 60 fC peak"]
     lines += [f".include {path}" for path in includes]
     lines += ["", stimulus(), control_text(devices)]

@@ -184,9 +184,12 @@ def test_circuits_give_devices_in_the_four_blocks_only():
 # Deck
 
 def test_pins_are_driven_as_in_the_pulse_bench():
-    pulse = (ROOT / "benches" / "pulse.sp").read_text().splitlines()
-    drives = [line for line in pulse if line.startswith("VDRIVE")]
-    assert drives and [line for line in headroom.stimulus().splitlines() if line.startswith("VDRIVE")] == drives
+    pulse = (ROOT / "benches" / "pulse.sp").read_text()
+    assert ".include $ROOT/benches/kahu_pins.spice" in pulse
+    text = headroom.deck_text("/run/header.spice", "/run/cells.spice", probe_devices())
+    includes = [line.split()[1] for line in text.splitlines() if line.startswith(".include")]
+    assert includes[-1].endswith("benches/kahu_pins.spice")
+    assert "VDRIVE" not in headroom.stimulus()
 
 
 def test_netlist_is_included_before_the_circuits():
