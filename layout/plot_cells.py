@@ -1,5 +1,6 @@
 """PNG of the drawn cells, side by side, for the README."""
 
+import os
 import sys
 from pathlib import Path
 
@@ -9,7 +10,7 @@ import klayout.lay as lay
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["kahu_stage1", "kahu_feedback", "kahu_cf"]
 GAP = 10.0
-LAYER_PROPERTIES = Path(__import__("os").environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
+LAYER_PROPERTIES = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
 
 
 def main(output):
