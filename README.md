@@ -68,7 +68,7 @@ The trim code that the calibration pulse picks, and the gain at that code:
 
 The planted faults are caught: the Miller capacitor taken from OUT fails `phase_margin`, the replica drawn and netlisted with one leg fails `feedback_isat` of kahu_feedback, and the input pair's well tap drawn to VDD fails `lvs` of kahu_stage1. The Verilog-A model, the sequencer's `amp_reset`, its bench, reset test and flow, the logic fault, the tests of the measurement code inside the decks and the datasheet are not built yet. They stand in `signoff/pending`, which CI prints.
 
-In that run `signoff run` took 978 s on 8 cores for all four configurations, of which the main configuration's rows took 686 s and its fault 264 s. Benches run side by side, so a run's own time depends on the load. At typical, single runs took from 2 s (`supply`) and 5 s (`noise`) to 103 s (`startup`), 142 s (`linearity`) and 192 s (`whole`). CI prints each run's time after `signoff run` (`python3 -m kahu.bench_times`).
+In the latest such run, which gave the same figures, `signoff run` took 1010 s on 8 cores for all four configurations, of which the main configuration's rows took 667 s and its fault 312 s. Benches run side by side, so a run's own time depends on the load. At typical, single runs took from 2 s (`supply`) and 6 s (`noise`) to 95 s (`startup`), 131 s (`linearity`) and 189 s (`whole`). CI prints each run's time after `signoff run` (`python3 -m kahu.bench_times`).
 
 ## Commands
 
