@@ -12,8 +12,9 @@ all: build
 include rtl/rtl.mk
 include layout/layout.mk
 include crossings/crossings.mk
+include model/model.mk
 
-build: cosim layout
+build: cosim model layout
 
 # the amplifier's benches at the typical corner, figures only
 typical: build
