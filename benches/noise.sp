@@ -5,7 +5,8 @@
 .include $ROOT/benches/kahu_pins.spice
 
 * sensor, no leakage, and the unit AC charge source pulling out of IN
-CDET in vref 10p
+.param cdet=10p
+CDET in vref {cdet}
 IIN in vref dc 0 ac 1
 
 .control
