@@ -93,14 +93,15 @@ def check_sequence(signals, timing, start):
     if resets != expected:
         report.fail(f"amp_reset windows {resets}, expected {expected}")
 
-    # busy and done
+    # busy and done, done one clock after the exit release so that it never
+    # comes with the amplifier still in reset
     busy = runs(values["busy"])
-    exit_release = leave + timing.clear * tick
-    if busy != [(entry, exit_release)]:
-        report.fail(f"busy windows {busy}, expected {[(entry, exit_release)]}")
+    finish = leave + timing.clear * tick + 1
+    if busy != [(entry, finish)]:
+        report.fail(f"busy windows {busy}, expected {[(entry, finish)]}")
     done = runs(values["done"])
-    if len(done) != 1 or done[0][0] != exit_release or done[0][1] != clocks:
-        report.fail(f"done windows {done}, expected high from clock {exit_release} on")
+    if len(done) != 1 or done[0][0] != finish or done[0][1] != clocks:
+        report.fail(f"done windows {done}, expected high from clock {finish} on")
 
     # pulses: code order, count, width, period
     pulses = runs(values["inj"] > 0)

@@ -20,6 +20,8 @@ module kahu_csa_model(inp, out, vref, rst, trim0, trim1, trim2, plate0, plate1, 
     parameter real gbw = 150e6 from (0:inf);
     parameter real vlow = 0.02 from [0:inf);
     parameter real vhigh = 1.2 from (0:inf);
+    parameter real cstage = 1e-12 from (0:inf);
+    parameter real rout = 200 from (0:inf);
 
     // feedback device: saturation current, specific current, thermal voltage
     // (ut = 0 takes kT/q at the simulation temperature)
@@ -38,8 +40,8 @@ module kahu_csa_model(inp, out, vref, rst, trim0, trim1, trim2, plate0, plate1, 
     // rounding of the output clamp
     parameter real vknee = 0.01 from (0:inf);
 
-    real thermal, pinch, tau, cf, closed;
-    real bit0, bit1, bit2, restoring;
+    real thermal, pinch, gm, cf, closed;
+    real bit0, bit1, bit2;
 
     // one side of the channel in the EKV form, F(x) = ln^2(1 + exp(x / 2Ut))
     analog function real side;
@@ -106,13 +108,14 @@ module kahu_csa_model(inp, out, vref, rst, trim0, trim1, trim2, plate0, plate1, 
         closed = logic_level(V(rst), vlogic, vsoft);
         I(inp, out) <+ closed * V(inp, out) / ron;
 
-        // open loop, one pole at gbw / a0, inverting from IN. Past a rail the
-        // restoring term grows with a0, so OUT stops there without winding up.
-        tau = a0 / (`M_TWO_PI * gbw);
-        restoring = V(stage, vref) + a0 * (softplus(V(stage) - vhigh, vknee) - softplus(vlow - V(stage), vknee));
-        I(stage) <+ restoring - a0 * V(vref, inp) + tau * ddt(V(stage));
+        // open loop, one pole at gbw / a0, inverting from IN, as a
+        // transconductance into its own capacitance. Past a rail the clamp
+        // draws the full drive, so the stage stops there without winding up.
+        gm = `M_TWO_PI * gbw * cstage;
+        I(stage, vref) <+ cstage * ddt(V(stage, vref)) + gm / a0 * V(stage, vref) + gm * V(inp, vref);
+        I(stage) <+ gm * (softplus(V(stage) - vhigh, vknee) - softplus(vlow - V(stage), vknee));
 
-        // follower
-        V(out) <+ V(stage);
+        // follower, with its output resistance
+        I(out) <+ V(out, stage) / rout;
     end
 endmodule

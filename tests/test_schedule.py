@@ -20,8 +20,8 @@ def ideal(timing=SHORT, start=5, tail=20, skip_last=False):
     signals = {name: np.zeros(clocks, dtype=int) for name in schedule.SIGNALS}
     signals["test_en"][start:leave] = 1
     signals["atb_en"][start:leave] = 1
-    signals["busy"][start:leave + timing.clear * tick] = 1
-    signals["done"][leave + timing.clear * tick:] = 1
+    signals["busy"][start:leave + timing.clear * tick + 1] = 1
+    signals["done"][leave + timing.clear * tick + 1:] = 1
     signals["amp_reset"][start:start + timing.clear * tick] = 1
     signals["amp_reset"][leave:leave + timing.clear * tick] = 1
     for number in range(count):
@@ -75,10 +75,11 @@ def test_missing_exit_reset_fails():
     assert schedule.check_sequence(signals, SHORT, 5).failures
 
 
-def test_done_before_release_fails():
+@pytest.mark.parametrize("early", [1, 2])
+def test_done_with_or_before_release_fails(early):
     signals = ideal()
     rise = schedule.runs(signals["done"])[0][0]
-    signals["done"][rise - 1] = 1
+    signals["done"][rise - early:rise] = 1
     assert schedule.check_sequence(signals, SHORT, 5).failures
 
 
