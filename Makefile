@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 AMPLIFIER_BENCHES := pulse linearity leak noise power loop supply headroom startup
 
-.PHONY: all build typical test signoff clean crossings
+.PHONY: all build typical flow test signoff clean crossings
 
 all: build
 
@@ -20,6 +20,10 @@ typical: build
 	@for bench in $(AMPLIFIER_BENCHES); do \
 	  $(SIGNOFF) sim signoff/kahu.toml $$bench --corner typical | grep -E "^$$bench " || exit 1; \
 	done
+
+# the sequencer through the stock OpenROAD flow, as the flow bench runs it
+flow:
+	$(PYTHON) flow/run.py
 
 test: build
 	$(PYTHON) -m pytest -q tests
