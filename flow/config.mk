@@ -1,4 +1,4 @@
-# kahu_seq on sky130hd, for the stock OpenROAD flow (make DESIGN_CONFIG=flow/config.mk)
+# kahu_seq on sky130hd for the stock OpenROAD flow, run by flow/run.py
 
 FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
 
@@ -7,7 +7,6 @@ export PLATFORM    = sky130hd
 
 export VERILOG_FILES = $(abspath $(FLOW_DIR)/../rtl/kahu_seq.sv)
 export SDC_FILE      = $(FLOW_DIR)/kahu_seq.sdc
-export SYNTH_HDL_FRONTEND = slang
 
 # Timing corners
 # The platform ships only the typical view, so the flow gets the kit's usual

@@ -20,6 +20,7 @@ CORES = 2
 CORNERS = ("slow", "fast")
 FLOW_TIMEOUT = 540
 STA_TIMEOUT = 120
+STOP_GRACE = 30
 
 # Flow outputs
 ROUTE_METRICS = "5_2_route.json"
@@ -184,13 +185,22 @@ def environment():
 def run_logged(step, command, log, env, cwd, timeout):
     """Runs a command with its output in a log, so that none of it reaches the figures."""
     with open(log, "w") as stream:
+        process = subprocess.Popen(command, cwd=cwd, env=env, stdin=subprocess.DEVNULL,
+                                   stdout=stream, stderr=subprocess.STDOUT)
         try:
-            result = subprocess.run(command, cwd=cwd, env=env, stdin=subprocess.DEVNULL,
-                                    stdout=stream, stderr=subprocess.STDOUT, timeout=timeout)
+            code = process.wait(timeout)
         except subprocess.TimeoutExpired:
+            # Stop make with SIGTERM, which it passes on to its running recipes.
+            # SIGKILL would leave them running.
+            process.terminate()
+            try:
+                process.wait(STOP_GRACE)
+            except subprocess.TimeoutExpired:
+                process.kill()
+                process.wait()
             raise FlowError(f"{step} ran past {timeout} s, see {log}") from None
-    if result.returncode != 0:
-        raise FlowError(f"{step} failed with exit {result.returncode}, see {log}")
+    if code != 0:
+        raise FlowError(f"{step} failed with exit {code}, see {log}")
 
 
 def corner_slack(corner, variables, slack_dir, env):

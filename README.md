@@ -66,7 +66,7 @@ The trim code that the calibration pulse picks, and the gain at that code:
 | Trim code | 4 | 1 | 1 | 7 | 7 | 7 |
 | Gain, mV/fC | 4.96 | 5.11 | 5.11 | 4.99 | 4.98 | 4.99 |
 
-The planted faults are caught: the Miller capacitor taken from OUT fails `phase_margin`, the replica drawn and netlisted with one leg fails `feedback_isat` of kahu_feedback, and the input pair's well tap drawn to VDD fails `lvs` of kahu_stage1. The Verilog-A model, the sequencer's `amp_reset`, its bench, reset test and flow, the logic fault, the tests of the measurement code inside the decks and the datasheet are not built yet. They stand in `signoff/pending`, which CI prints.
+The planted faults are caught: the Miller capacitor taken from OUT fails `phase_margin`, the replica drawn and netlisted with one leg fails `feedback_isat` of kahu_feedback, and the input pair's well tap drawn to VDD fails `lvs` of kahu_stage1. The Verilog-A model, the sequencer's `amp_reset`, its bench and reset test, the logic fault, the tests of the measurement code inside the decks and the datasheet are not built yet. They stand in `signoff/pending`, which CI prints.
 
 In the latest such run, which gave the same figures, `signoff run` took 1010 s on 8 cores for all four configurations, of which the main configuration's rows took 667 s and its fault 312 s. Benches run side by side, so a run's own time depends on the load. At typical, single runs took from 2 s (`supply`) and 6 s (`noise`) to 95 s (`startup`), 131 s (`linearity`) and 189 s (`whole`). CI prints each run's time after `signoff run` (`python3 -m kahu.bench_times`).
 
@@ -74,12 +74,28 @@ In the latest such run, which gave the same figures, `signoff run` took 1010 s o
 
     make typical    # simulates the amplifier at typical and prints its figures
     make test       # builds the sequencer and the drawn cells and runs the unit tests
+    make flow       # runs the sequencer through the stock OpenROAD flow and prints its figures
 
 `make signoff` runs `signoff run` on every configuration in `signoff/`, which is what CI does after the unit tests (`.ci/run`). `make crossings` runs the shortest benches at the crossings of `doc/crossings.md`, outside CI.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the design machines (`signoff help`). It runs every bench at every corner and holds each figure to the locked rows in `signoff/kahu.limits.toml`, copied unchanged from the specification's lock. Each drawn cell has its own configuration of kind analog (`signoff/kahu_stage1.toml`, `kahu_feedback.toml`, `kahu_cf.toml`), where signoff also runs DRC, LVS and extraction and holds the cell's own locked row. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason.
+
+## Sequencer flow
+
+The `flow` bench runs kahu_seq through the stock OpenROAD flow for sky130hd with a 20 ns clock on `clk`, in `build/flow` on two cores (`flow/config.mk`, `flow/kahu_seq.sdc`). The flow repairs at two corners, ss at 1.60 V and 100 °C and ff at 1.95 V and −40 °C, with a hold margin of 0.1 ns. The script then times the routed block in OpenSTA once for each corner, with that corner's Liberty and the committed SDC and its 5 % derates. Both corners use the flow's one extraction, so the wires are at nominal RC in each. `violations` adds the detailed router's DRC errors, its antenna violations and the flow's KLayout DRC count on the final GDS. A failed step or a missing or unreadable report gives no figure and exit 1.
+
+| Figure | Limit | Run under signoff |
+|---|---|---|
+| violations | 0 | 0 |
+| slack_slow_ns (hold) | ≥ 0 | 0.336 |
+| slack_fast_ns (hold) | ≥ 0 | 0.136 |
+| setup slack, slow and fast | | 12.45 and 14.82 ns |
+| die, core and cell area | | 5,442, 4,848 and 1,822 µm² |
+| utilisation | | 37.6 % |
+
+Runs took 90 to 110 s on two cores, and `make flow` gives the same figures.
 
 ## Layout of the repository
 
@@ -89,7 +105,8 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | `layout/` | the gdstk script that draws kahu_stage1, kahu_feedback and kahu_cf, and the script for their picture |
 | `benches/` | ngspice decks, one a row group, the shared bench environment and the ENC post script |
 | `rtl/` | the test sequencer and its d_cosim wrapper |
-| `kahu/` | Python: ENC from the noise spectrum and the complex transfer, the headroom bench, bench run times |
+| `flow/` | the sequencer's OpenROAD configuration and SDC, the script that runs the flow, and the per-corner timing script |
+| `kahu/` | Python: ENC from the noise spectrum and the complex transfer, the headroom bench, the flow bench, bench run times |
 | `crossings/` | configurations and the make target for the crossing runs, kept outside `signoff/` |
 | `tests/` | pytest cases, inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the configurations, the locked limits and the pending list |
