@@ -66,6 +66,7 @@ abridge_rst [d_amp_reset] [rst] logic_level
 abridge_record [{recorded_digital}] [{recorded}] logic_level
 .model logic_level dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=100p t_fall=100p
 
+{extra}
 .control
 set num_threads=1
 tran 10n {stop:g}
@@ -75,7 +76,7 @@ wrdata sequencer.txt v(out) {recorded_vectors}
 """
 
 
-def deck_text(header, parameters, vvp, timing=schedule.Timing(), clock=CLOCK):
+def deck_text(header, parameters, vvp, timing=schedule.Timing(), clock=CLOCK, extra=""):
     period = (timing.hold + timing.rest) * timing.divide
     clocks = (timing.clear * 2 + timing.settle) * timing.divide + 7 * timing.pulses * period
     stop = START + clocks * clock + EXIT_DELAY + 5e-6
@@ -88,7 +89,7 @@ def deck_text(header, parameters, vvp, timing=schedule.Timing(), clock=CLOCK):
         digital=" ".join(f"d_{name}" for name in OUTPUTS), vvp=vvp, vtest=VTEST, half_vtest=VTEST / 2,
         recorded_digital=" ".join(f"d_{name}" for name in RECORDED),
         recorded=" ".join(f"seen_{name}" for name in RECORDED),
-        recorded_vectors=" ".join(f"v(seen_{name})" for name in RECORDED), stop=stop)
+        recorded_vectors=" ".join(f"v(seen_{name})" for name in RECORDED), stop=stop, extra=extra)
 
 
 def clocked_signals(time, levels, supply, clock=CLOCK):
@@ -138,11 +139,16 @@ def judge(time, out, levels, parameters, supply, timing=schedule.Timing(), clock
 COSIM_TROUBLE = ("Unable to open", "mismatched XSPICE/co-simulator")
 
 
-def run(folder, header, parameters, supply, timing=schedule.Timing(), vvp=None):
+def first_edge(timing=schedule.Timing(), clock=CLOCK):
+    """Time of the first plate edge."""
+    return START + (timing.clear + timing.settle) * timing.divide * clock
+
+
+def run(folder, header, parameters, supply, timing=schedule.Timing(), vvp=None, extra=""):
     vvp = Path(vvp or PRODUCT_VVP)
     if not vvp.is_file():
         raise ModelError(f"{vvp} is not built (make build)")
-    log = simulate(folder, "sequencer.sp", deck_text(header, parameters, vvp, timing))
+    log = simulate(folder, "sequencer.sp", deck_text(header, parameters, vvp, timing, extra=extra))
     trouble = [line.strip() for line in log.splitlines() if any(text in line for text in COSIM_TROUBLE)]
     if trouble:
         raise ModelError(f"the sequencer did not load in d_cosim: {trouble[0]}")
