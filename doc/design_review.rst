@@ -91,7 +91,7 @@ The plan was reviewed before any design work, and the first transistor cut was t
      - Test-mode entry drives OUT to 0.07 V for 16 to 20 us, and leaving it without RST gives a +300 mV false event.
      - serious
      - The sequencer's ``amp_reset`` at entry and exit.
-     - comes with the sequencer's ``amp_reset`` and its bench; not built yet (``signoff/pending``)
+     - project row ``test_exit`` (``whole``, OUT 5 us after ``done`` against OUT before ``start``); the sequencer's self-checking bench is still to come
    * - 17
      - A gate strap dropped at one end of the input pair cannot be caught, because the other strap joins every finger and a capacitance-only extraction shows nothing.
      - serious
