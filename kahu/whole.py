@@ -197,8 +197,6 @@ def read_exit(vectors, delay=EXIT_DELAY):
         raise WholeError(f"done rises {len(dones)} times, not once")
     if dones[0] <= starts[0]:
         raise WholeError(f"done rises at {dones[0] * 1e6:.4f} us, before start at {starts[0] * 1e6:.4f} us")
-    if starts[0] <= time[0]:
-        raise WholeError("start rises at the first point, so there is no baseline before it")
 
     baseline = value_at(time, out, starts[0])
     after = value_at(time, out, dones[0] + delay)

@@ -225,6 +225,8 @@ BAD = {
         0.301 + 0.0003 * 6)), "code 6: no sensor step"),
     "done_never_rises": (("table_edit", lambda names, table: set_between(
         names, table, "v(done)", 2e-9, case.TSTOP, 0.0)), "done rises 0 times"),
+    "done_before_start": (("table_edit", lambda names, table: set_between(
+        names, table, "v(done)", 10e-6, case.TSTOP, 1.0)), "before start"),
     "start_twice": (("table_edit", lambda names, table: add_strobe(
         names, table, "v(start_seen)", 100e-6)), "start rises 2 times"),
     "run_too_short": (("table_edit", lambda names, table: table[table[:, 0] <= 447e-6]), "no point at"),

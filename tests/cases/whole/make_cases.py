@@ -40,7 +40,7 @@ def strobe(points, start, width):
 
 
 def level(points, start, end, value):
-    """value from start to end, reached in STEP_TIME from the level before"""
+    """A plateau at value from start to end, joined to the point before by a straight line."""
     points += [(start, value), (end, value)]
 
 
