@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 CODES = 7
+# strobes from the deck swing 0 to 1 V
 LEVEL = 0.5
 EXIT_DELAY = 5e-6
 TIME = "time"
