@@ -19,8 +19,6 @@ kahu-charge inject: codes 1 to 7 on the injection units, each read against a sen
 .param edge6 = {tfirst + 5*period}
 .param edge7 = {tfirst + 6*period}
 
-.csparam tfirst = {tfirst}
-.csparam period = {period}
 .csparam tstop = {tstop}
 
 * sensor
@@ -64,64 +62,13 @@ Vdriveinj2 drive_inj2 0 pwl(0 {vdd}
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
 * At the default reltol the steps carry up to 0.2 % of integration noise.
 option reltol=1e-4
 tran 5n $&tstop 0 50n
 linearize v(out)
-
-* reads on the 5 ns grid
-* Every read is checked against the grid, because an index past the end is
-* clamped with only a warning.
-let points = length(time)
-let grid = time[1] - time[0]
-let worst = 0
-let code = 1
-while code <= 7
-  let edge = tfirst + (code - 1)*period
-  let sense = edge + 7*period
-  let reads = vector(4)
-  let reads[0] = edge - 0.1u
-  let reads[1] = edge + 0.5u
-  let reads[2] = sense - 0.1u
-  let reads[3] = sense + 0.5u
-  let values = vector(4)
-  let slot = 0
-  while slot < 4
-    let at = reads[slot]
-    let index = floor(at/grid + 0.5)
-    if index < 0
-      echo "Error: read at $&at s lies before the run"
-      quit 1
-    end
-    if index > points - 1
-      echo "Error: read at $&at s lies after the run"
-      quit 1
-    end
-    if abs(time[index] - at) > grid/4
-      echo "Error: read at $&at s is off the output grid"
-      quit 1
-    end
-    let values[slot] = v(out)[index]
-    let slot = slot + 1
-  end
-
-  let injected = values[1] - values[0]
-  let sensed = values[3] - values[2]
-  if sensed < 5e-3
-    echo "Error: code $&code sensor step $&sensed V is too small to read"
-    quit 1
-  end
-  let error = (injected/sensed - 1)*100
-  let injected_mv = injected*1e3
-  let sensed_mv = sensed*1e3
-  echo "code $&code: injected step $&injected_mv mV, sensor step $&sensed_mv mV, error $&error %"
-  if abs(error) > worst
-    let worst = abs(error)
-  end
-  let code = code + 1
-end
-
-echo "error_pct = $&worst"
+wrdata inject.txt v(out)
 .endc
 .end

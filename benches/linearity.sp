@@ -12,6 +12,8 @@ ISENSOR in vref pulse(0 3u 3u 1n 1n 9n 1)
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 op
 let supply = v(vdd)
 set supply = $&supply
@@ -44,32 +46,11 @@ set code = $&code
 echo "calibration: trim code $code"
 
 * one run a charge, so every pulse starts from the settled baseline
-set steps = ( )
 foreach charge 10 20 30 40 50 60
   let amplitude = $charge*1e-15/10e-9
   alter @isensor[pulse] = [ 0 $&amplitude 3u 1n 1n 9n 1 ]
   tran 1n 4.5u
-  meas tran base avg v(out) from=2.8u to=2.99u
-  meas tran peak max v(out) from=3u to=4.5u
-  let step = peak - base
-  set steps = ( $steps $&step )
-  echo "charge $charge fC: step $&step V"
+  wrdata linearity_{$charge}fc.txt v(out)
 end
-
-* straight line through the six steps, residual as a share of the 60 fC step
-let charges = vector(6)*10e-15 + 10e-15
-let measured = vector(6)
-let index = 0
-foreach value $steps
-  let measured[index] = $value
-  let index = index + 1
-end
-let mean_q = mean(charges)
-let mean_s = mean(measured)
-let slope = mean((charges - mean_q)*(measured - mean_s))/mean((charges - mean_q)*(charges - mean_q))
-let fit = mean_s + slope*(charges - mean_q)
-let residual = abs(measured - fit)
-let worst = vecmax(residual)/measured[5]*100
-echo "nonlinearity_pct = $&worst"
 .endc
 .end

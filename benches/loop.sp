@@ -1,4 +1,4 @@
-* kahu loop: phase margin by Tian's probe at the follower output
+* kahu loop: phase and gain margins by Tian's probe at the follower output
 .include $ROOT/circuits/kahu_csa.spice
 .include $ROOT/benches/kahu_env.spice
 
@@ -33,6 +33,8 @@ VDRIVEATB drive_atb_en 0 {vdd*(1-atb)}
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 op
 let supply = v(vdd)
 set supply = $&supply
@@ -69,33 +71,17 @@ alter vdrivetrim2 dc = $&level2
 set code = $&code
 echo "calibration: trim code $code"
 
-* voltage injection, then current injection
+* voltage injection, then current injection, combined by loop_post.py
 alter cdet = $sensor
 alter vdriverst dc = $&reset_drive
 alter isensor dc = 0
 alter @isensor[pulse] = [ 0 0 3u 1n 1n 9n 1 ]
 alter vloop ac = 1
 ac dec 40 100 1g
-set voltage_run = $curplot
+wrdata loop_voltage.txt v(follow) v(out)
 alter vloop ac = 0
 alter iprobe ac = 1
 ac dec 40 100 1g
-set current_run = $curplot
-
-* Middlebrook's combination of the two injections
-let tv = -{$voltage_run}.v(follow)/{$voltage_run}.v(out)
-let ti = -i(vloop)/(1 + i(vloop))
-let loop = (tv*ti - 1)/(tv + ti + 2)
-let loop_db = db(loop)
-let loop_phase = 180/pi*cph(loop)
-meas ac crossover when loop_db=0 fall=1
-meas ac phase_at find loop_phase at=crossover
-
-* The unwrapped phase can land a turn away, so it is folded into
-* (-360, 0] before the margin is taken.
-let lag = phase_at - 360*ceil(phase_at/360)
-let margin = 180 + lag
-echo "crossover $&crossover Hz"
-echo "phase_margin_deg = $&margin"
+wrdata loop_current.txt i(vloop)
 .endc
 .end

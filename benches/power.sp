@@ -6,17 +6,16 @@
 
 CDET in vref 10p
 
-.save v(vdd) i(vsupplyip) v(ibias)
+.save v(vdd) i(vsupplyip)
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
 * A failed operating point would leave latches undecided, so the current
-* is taken from a transient.
+* is taken from a transient, read by power_post.py.
 tran 10n 5u
-meas tran supply avg v(vdd) from=2u to=5u
-meas tran current avg i(vsupplyip) from=2u to=5u
-let power = supply*current*1e3
-echo "power_mw = $&power"
+wrdata power.txt v(vdd) i(vsupplyip)
 .endc
 .end

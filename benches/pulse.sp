@@ -14,6 +14,8 @@ ISENSOR in vref pulse(0 {charge/10n} 3u 1n 1n 9n 1)
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
 * loop polarity, OUT must settle on VREF
 op
@@ -54,46 +56,10 @@ alter vdrivetrim2 dc = $&level2
 set code = $&code
 echo "calibration: trim code $code"
 
-* measurement at the chosen code
+* measurement at the chosen code, read by pulse_post.py
 tran 1n 6.5u
 linearize v(out)
-meas tran base avg v(out) from=2.8u to=2.99u
-meas tran peak max v(out) from=3u to=4.5u
-meas tran tpeak max_at v(out) from=3u to=4.5u
-let step = peak - base
-let low = base + 0.1*step
-let high = base + 0.9*step
-meas tran t10 when v(out)=low rise=1
-meas tran t90 when v(out)=high rise=1
-
-* decay line over the 1 to 3 us tail
-let tail = time*v(out)
-let tsq = time*time
-meas tran mean_t avg time from=4u to=6u
-meas tran mean_v avg v(out) from=4u to=6u
-meas tran mean_tv avg tail from=4u to=6u
-meas tran mean_tt avg tsq from=4u to=6u
-let slope = (mean_tv - mean_t*mean_v)/(mean_tt - mean_t*mean_t)
-let line = mean_v + slope*(tpeak - mean_t)
-let excess = (peak - line)/step*100
-
-let gain = step/30e-15*1e-12
-let rise = (t90 - t10)*1e9
-
-* Isat from the tail, where Mf is saturated and OUT falls as Isat/Cf
-let isat = -slope*30e-15/step*1e9
-if isat <= 0
-  echo "Error: OUT does not decay after the pulse"
-  quit 1
-end
-echo "decay slope $&slope V/s, peak excess over the tail line $&excess %"
-if excess < 0
-  let excess = 0
-end
-echo "gain_mv_fc = $&gain"
-echo "rise_ns = $&rise"
-echo "overshoot_pct = $&excess"
+wrdata pulse.txt v(out)
 echo "trim_code = $code"
-echo "isat_na = $&isat"
 .endc
 .end

@@ -47,48 +47,14 @@ XDUT vdd_ip 0 in vref out out ibias vtest test_en inj0 inj1 inj2 trim0 trim1 tri
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
-* final values from the operating point at full supply
+* final values from the operating point at full supply, read by startup_post.py
 op
-let out_final = v(out)
-let gate_final = v(xdut.irep)
-set out_final = $&out_final
-set gate_final = $&gate_final
+wrdata startup_final.txt v(out) v(xdut.irep)
 
 tran 20n 540u uic
-let out_error = abs(v(out) - $out_final)
-let gate_error = abs(v(xdut.irep) - $gate_final)
-meas tran out_left max out_error from=500u to=515u
-meas tran gate_left max gate_error from=500u to=515u
-meas tran out_settled when out_error=5e-3 fall=last from=0 to=515u
-meas tran gate_settled when gate_error=5e-3 fall=last from=0 to=515u
-
-* Isat from the decay of the 30 fC step, Cf from the step itself
-meas tran base avg v(out) from=519u to=519.99u
-meas tran peak max v(out) from=520u to=521.5u
-meas tran early find v(out) at=522u
-meas tran late find v(out) at=524u
-let isat = 30e-15/(peak - base)*(early - late)/2e-6
-echo "replica gate $gate_final V at the operating point, Isat $&isat A from the decay"
-if isat < 0.5e-9
-  echo "Error: Isat far from 1 nA, the replica bias is wrong"
-end
-if isat > 2e-9
-  echo "Error: Isat far from 1 nA, the replica bias is wrong"
-end
-
-* A node still moving at 515 us has not settled inside the run.
-let settle = max(out_settled, gate_settled)
-if out_left > 5e-3
-  let settle = 515e-6
-  echo "OUT still away from its final value at 515 us"
-end
-if gate_left > 5e-3
-  let settle = 515e-6
-  echo "replica gate still away from its final value at 515 us"
-end
-let settle = settle*1e6
-echo "OUT settled at $&out_settled s, replica gate at $&gate_settled s"
-echo "settle_us = $&settle"
+wrdata startup.txt v(out) v(xdut.irep)
 .endc
 .end

@@ -10,26 +10,12 @@ CDET in vref 10p
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
 * The whole supply carries the ripple, the pin drivers' outputs included.
 alter vdd ac = 1
 ac dec 20 10k 1meg
-let gain = mag(v(out))
-let points = length(gain)
-if points < 41
-  echo "Error: the sweep has $&points points"
-  quit 1
-end
-let worst = vecmax(gain)
-let index = 0
-let at = 0
-while index < points
-  if gain[index] = worst
-    let at = frequency[index]
-  end
-  let index = index + 1
-end
-echo "largest gain $&worst V/V at $&at Hz"
-echo "rejection_vv = $&worst"
+wrdata supply.txt v(out)
 .endc
 .end

@@ -1,0 +1,11 @@
+"""Gain, rise, overshoot and Isat from the waveform that pulse.sp writes."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from kahu import measure, pulse  # noqa: E402
+
+if __name__ == "__main__":
+    measure.post("pulse_post", pulse.pulse_report)
