@@ -101,12 +101,12 @@ The plan was reviewed before any design work, and the first transistor cut was t
      - The measurement code inside the decks has no tests.
      - serious
      - Every figure that a deck computes gets known-answer tests.
-     - comes with the measurement tests; so far the trim search, ENC, ``headroom``, ``cf`` and ``stage1`` have them
+     - the decks write their vectors and the post scripts under ``benches/`` compute the figures in ``kahu/``; pytest cases for every bench (``feedback``, ``cf``, ``stage1`` and the trim search run their deck blocks in ngspice)
    * - 19
      - The phase margin is read from one folded phase value, and conditional stability is never looked at.
      - serious
      - The loop bench fails when the phase passes -180 degrees above 0 dB, and prints a gain margin.
-     - comes with the measurement tests; not built yet
+     - ``loop`` prints the least distance of the phase from -180 degrees over the whole curve above 0 dB and names every frequency where it passes; pytest cases with the fault's curve
    * - 20
      - ``VLOOP`` in ``kahu_csa`` is an ideal source between the follower and OUT.
      - serious
@@ -126,7 +126,7 @@ The plan was reviewed before any design work, and the first transistor cut was t
      - The product defaults of the sequencer are never simulated, and the overshoot clamp is not stated.
      - minor
      - The sequencer's bench runs the product defaults around the model; the README states the clamp.
-     - comes with the sequencer's bench; the clamp is stated in the README
+     - comes with the sequencer's bench; the clamp is stated in the README and in the ``pulse`` log whenever it acts
    * - 24
      - The trim search steps by a nominal 10 fF, but the real step is 8.2 fF at cap low and 12.2 fF at cap high.
      - minor

@@ -22,8 +22,8 @@ ISAT_RANGE = (0.5e-9, 2e-9)
 
 def settle_time(time, value, final, what="node"):
     """Time from the start after which a node stays within the tolerance of its final value up to SETTLE_END."""
-    if time[0] > 0 or time[-1] < SETTLE_END:
-        raise MeasureError(f"{what}: the run does not cover 0 to {SETTLE_END * 1e6:.4g} us")
+    if time[-1] < SETTLE_END:
+        raise MeasureError(f"{what}: the run ends at {time[-1] * 1e6:.4g} us, before {SETTLE_END * 1e6:.4g} us")
     error = np.abs(value - final)
     left = abs(measure.value_at(time, value, SETTLE_END) - final)
     if left > TOLERANCE:
@@ -57,7 +57,7 @@ def report(folder):
         times.append(settled)
 
     isat = isat_from_decay(time, vectors["v(out)"])
-    notes.append(f"Isat {isat * 1e9:.4g} nA from the decay")
+    notes.append(f"Isat {isat * 1e9:.6g} nA from the decay")
     if not ISAT_RANGE[0] <= isat <= ISAT_RANGE[1]:
         raise MeasureError(f"Isat of {isat * 1e9:.4g} nA from the decay is far from 1 nA, the replica bias is wrong")
     return notes, [("settle_us", max(times) * 1e6)]

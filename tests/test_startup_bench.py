@@ -47,13 +47,26 @@ def test_later_node_sets_the_settling_time(tmp_path, out_tau, gate_tau, expected
     done, found = run_post("startup", folder)
     assert figure(done, found, "settle_us") == pytest.approx(expected * 1e6, rel=1e-5)
     assert list(found) == ["settle_us"]
-    assert "Isat 1 nA from the decay" in done.stdout
+    assert re.search(r"^Isat 1(\.0000\d)? nA from the decay$", done.stdout, re.M)
 
 
 def test_node_that_leaves_the_band_again_settles_later():
     # OUT is inside 5 mV by 10 us, then a 10 mV bump from 30 to 35 us
     out = out_waveform(tau=2e-6, bump=(30e-6, 35e-6, 10e-3))
     assert startup.settle_time(TIME, out, OUT_FINAL) == pytest.approx(33.75e-6, rel=1e-4)
+
+
+def test_run_whose_first_point_follows_zero():
+    # a transient with uic stores its first point after 0
+    later = TIME + 2e-10
+    assert startup.settle_time(later, out_waveform(tau=5e-6), OUT_FINAL) == pytest.approx(
+        5e-6 * np.log(OUT_FINAL / 5e-3) + 2e-10, rel=1e-5)
+
+
+def test_run_that_ends_before_515_us_is_refused():
+    short = TIME <= 510e-6
+    with pytest.raises(MeasureError, match="ends at 510 us"):
+        startup.settle_time(TIME[short], out_waveform()[short], OUT_FINAL)
 
 
 def test_final_value_comes_from_the_operating_point():
