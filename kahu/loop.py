@@ -165,7 +165,8 @@ def report(folder):
     freq, gain = read_probe(folder)
     result = margins(freq, gain)
     crossover = result.crossover
-    notes = [f"crossover at {crossover.frequency:.6g} Hz, phase {crossover.phase:.6g} degrees there"]
+    notes = [f"crossover at {crossover.frequency:.6g} Hz, phase {crossover.phase:.6g} degrees there, "
+             f"{crossover.distance:.6g} degrees from -180"]
     for found in result.passes:
         notes.append(f"phase passes -180 degrees at {found.frequency:.6g} Hz with the loop gain at "
                      f"{found.gain_db:.4g} dB: the loop is conditionally stable or unstable")

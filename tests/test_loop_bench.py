@@ -150,6 +150,14 @@ def test_deck_probe_on_a_known_loop(tmp_path, first, second, third, load_capacit
 
 # Margins over the whole curve
 
+@pytest.mark.parametrize("phase, distance", [
+    (-97.7, 82.3), (266.4, 86.4), (-200.0, 20.0), (180.0, 0.0), (-540.0, 0.0), (0.0, 180.0), (-3.0, 177.0),
+    (-180.5, 0.5), (179.5, 0.5), (-443.0, 97.0),
+])
+def test_phase_folds_onto_its_distance_from_180(phase, distance):
+    assert loop.distance_from_180(phase) == pytest.approx(distance, abs=1e-9)
+
+
 @pytest.mark.parametrize("corners", [(1e3, 3e6), (1e3, 30e6), (300.0, 1e6, 20e6)])
 def test_pole_loops(corners):
     margin, gain_margin = analytic_margins(lambda freq: poles(freq, 1e4, *corners))
