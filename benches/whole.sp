@@ -14,7 +14,9 @@ kahu-charge whole circuit through the test sequence
 .param tclk = 100n
 .param tick = {10*tclk}
 .param clear = 4
-.param tstart = 25u
+* The power-on reset ends at 20 us. Start comes 40 us later, once the step
+* of that release has died away, so the baseline read at start is a settled one.
+.param tstart = 60u
 .param tfirst = {tstart + (clear + 200)*tick}
 .param period = {30*tick}
 .param peak = 5

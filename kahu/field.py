@@ -11,7 +11,10 @@ import numpy as np
 
 from kahu.model import ModelError, includes, read_table, simulate
 
-LEAKAGES = [0, 0.1e-9, 0.2e-9, 0.3e-9, 0.4e-9, 0.5e-9, 0.6e-9, 0.7e-9, 0.8e-9, 0.85e-9, 0.9e-9]
+# The gain holds until the baseline reaches OUT's clip, which takes a leakage
+# within a few per cent of Isat, so the sweep is dense there.
+LEAKAGES = [0, 0.2e-9, 0.4e-9, 0.6e-9, 0.8e-9, 0.9e-9, 0.94e-9, 0.96e-9, 0.97e-9, 0.98e-9, 0.99e-9, 1.0e-9, 1.02e-9,
+            1.05e-9]
 PERIODS = [20e-6, 30e-6, 40e-6, 50e-6, 60e-6, 80e-6, 100e-6]
 RATE_CHARGE = 60e-15
 RATE_PULSES = 20
@@ -33,7 +36,7 @@ ILEAK in vref 0
 
 .control
 set num_threads=1
-dc ileak 0 0.95n 0.01n
+dc ileak 0 1.05n 0.005n
 let shift = v(out) - v(vref)
 wrdata baseline.txt shift
 .endc
