@@ -1,4 +1,4 @@
-"""Logic benches of the test sequencer in Icarus: the reset test."""
+"""Logic benches of the test sequencer: the reset test in Icarus, and the self-checking run around the model."""
 
 import contextlib
 import os
@@ -85,9 +85,33 @@ def reset_test(folder, rtl=RTL):
     return read_count(simulate(folder, RESET_TOP, [*rtl, RESET_BENCH]))
 
 
-def main(rtl=RTL):
+def self_check(folder):
+    """Failures of the d_cosim run at the product defaults around the model, fitted at this run's corner."""
+    from kahu import cosim, model
+
+    header, netlist, supply = (os.environ.get(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"))
+    if not (header and netlist and supply):
+        raise SequencerError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set (run under signoff)")
+    try:
+        parameters = model.fit_parameters(folder, header, netlist)
+        failures, steps = cosim.run(folder, header, parameters, float(supply))
+    except model.ModelError as error:
+        raise SequencerError(f"the run around the model failed: {error}") from None
+    lines = [f"model Cf {1e15 * (parameters['cmain'] + parameters['ctrim2']):.2f} fF at code 4, "
+             f"unit {1e15 * parameters['cunit']:.3f} fF"]
+    lines += [f"code {code} read step {1e3 * step:.3f} mV" for code, step in steps]
+    lines += [f"failure: {failure}" for failure in failures]
+    return len(failures), lines
+
+
+def main(rtl=RTL, with_model=True):
     with work_folder() as folder:
         count = reset_test(folder, rtl)
+        if with_model:
+            failures, lines = self_check(folder)
+            for line in lines:
+                print(f"sequencer: {line}")
+            print(f"failures = {failures}")
     print(f"unknown_outputs = {count}")
     return count
 
