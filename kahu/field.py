@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kahu.model import ModelError, includes, read_table, simulate
+from kahu.model import ModelError, includes, read_table, run_law, simulate
 
 # The gain holds until the baseline reaches OUT's clip, which takes a leakage
 # within a few per cent of Isat, so the sweep is dense there.
@@ -93,8 +93,9 @@ wrdata overload.txt v(out)
 
 # Reads
 
-def gain_at(time, out, start=3e-6, charge=30e-15):
-    """Peak over the base just before the pulse, in mV/fC."""
+def gain_at(time, out, start=3e-6, charge=30e-15, least_step=None):
+    """Peak over the base just before the pulse, in mV/fC. Past Isat OUT sits at
+    its clip and the gain is near zero, so the least step is the caller's."""
     time, out = np.asarray(time, dtype=float), np.asarray(out, dtype=float)
     if time.size < 10 or not np.all(np.isfinite(out)):
         raise ModelError("pulse: no usable waveform")
@@ -103,7 +104,7 @@ def gain_at(time, out, start=3e-6, charge=30e-15):
     if before.sum() < 2 or after.sum() < 2:
         raise ModelError("pulse: the waveform does not cover the pulse")
     step = float(out[after].max() - out[before].mean())
-    if step < LEAST_STEP:
+    if least_step is not None and step < least_step:
         raise ModelError("pulse: OUT does not step up")
     return step / charge * 1e-12
 
@@ -167,7 +168,8 @@ def run_leakage(folder, header, netlist):
 
     with ThreadPoolExecutor(WORKERS) as pool:
         gains = list(pool.map(one, LEAKAGES))
-    return {"leakage_a": sweep.tolist(), "shift_v": shift.tolist(),
+    law = run_law(folder, header, netlist)
+    return {"leakage_a": sweep.tolist(), "shift_v": shift.tolist(), "law": law,
             "pulse_leakage_a": LEAKAGES, "gain_mv_fc": gains,
             "leak_for_gain_drop_a": leakage_for_drop(LEAKAGES, gains)}
 

@@ -16,7 +16,8 @@ def test_gain_known_step():
     assert field.gain_at(*pulse(0.15)) == pytest.approx(5.0, rel=1e-6)
     assert field.gain_at(*pulse(0.30)) == pytest.approx(10.0, rel=1e-6)
     with pytest.raises(ModelError):
-        field.gain_at(*pulse(-0.15))
+        field.gain_at(*pulse(-0.15), least_step=field.LEAST_STEP)
+    assert field.gain_at(*pulse(-0.15)) == pytest.approx(0.0, abs=1e-6)
     time, out = pulse(0.15)
     with pytest.raises(ModelError):
         field.gain_at(time[:2000], out[:2000])
