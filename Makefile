@@ -13,6 +13,7 @@ include rtl/rtl.mk
 include layout/layout.mk
 include crossings/crossings.mk
 include model/model.mk
+include doc/datasheet.mk
 
 build: cosim model layout
 
