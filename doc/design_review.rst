@@ -21,7 +21,7 @@ The plan was reviewed before any design work, and the first transistor cut was t
      - ``sample`` late in a 1 us HOLD tick, 3 to 4 us after the plate edge. Mf drains 5 mV/us, so code 1 reads about 30 % low.
      - serious
      - ``sample`` one clock before the edge and ``PEAK`` clocks after it; the tester takes the difference.
-     - ``whole`` (``function_typical``, ``function``); the sequencer's self-checking bench is still to come
+     - ``whole`` (``function_typical``, ``function``); the ``sequencer`` bench checks every strobe clock by clock at the product defaults (``sequencer_bench``)
    * - 3
      - One MIM spread used for every plate size, while the kit's Ca(w+dw)(l+dw) spreads a 10 fF unit by -18.4 % and +21.2 %.
      - serious
@@ -91,7 +91,7 @@ The plan was reviewed before any design work, and the first transistor cut was t
      - Test-mode entry drives OUT to 0.07 V for 16 to 20 us, and leaving it without RST gives a +300 mV false event.
      - serious
      - The sequencer's ``amp_reset`` at entry and exit.
-     - project row ``test_exit`` (``whole``, OUT 5 us after ``done`` against OUT before ``start``); the sequencer's self-checking bench is still to come
+     - project row ``test_exit`` (``whole``, OUT 5 us after ``done`` against the settled OUT before ``start``); the ``sequencer`` bench checks ``amp_reset`` at entry and exit and ``done`` after the release (``sequencer_bench``)
    * - 17
      - A gate strap dropped at one end of the input pair cannot be caught, because the other strap joins every finger and a capacitance-only extraction shows nothing.
      - serious
@@ -126,7 +126,7 @@ The plan was reviewed before any design work, and the first transistor cut was t
      - The product defaults of the sequencer are never simulated, and the overshoot clamp is not stated.
      - minor
      - The sequencer's bench runs the product defaults around the model; the README states the clamp.
-     - comes with the sequencer's bench; the clamp is stated in the README and in the ``pulse`` log whenever it acts
+     - ``sequencer`` runs kahu_seq at the product defaults in d_cosim around the Verilog-A model (``sequencer_bench``), and the planted fault ``sequencer_last_pulse`` fails it; the clamp is stated in the README and in the ``pulse`` log whenever it acts
    * - 24
      - The trim search steps by a nominal 10 fF, but the real step is 8.2 fF at cap low and 12.2 fF at cap high.
      - minor
