@@ -61,3 +61,12 @@ The drawn first stage read 5.62 nV/√Hz at 160 kHz at fast_hot against the 5.5 
 
 ## Loop margin at ss with low passives
 With the longer cascodes the loop at the crossing of ss transistors with low resistors and capacitors (1.62 V, 70 C) had 54.6 degrees with no sensor and the test bus on, and 51.1 degrees at 96/3. The low MIM corner raises the loop's bandwidth while the slow transistors lower the stage-2 pole. The nulling resistor went from 2.5 to 3 kohm, which moves the stage-2 zero down to where it leads, and the margin there is now 64 degrees. That crossing is now a corner of the main configuration.
+
+## Model output slew-limited by its clamp
+The first Verilog-A model clamped the open-loop target at the rails before its one pole. A 3 mV input error asked for hundreds of volts, so the clamped drive charged the pole at (1.2 V - OUT)/tau, about 9 mV/us, and a 30 fC pulse had not peaked 1.5 us later. The model now has a transconductance into its own 1 pF, and the clamp draws the whole drive only once the stage has passed a rail, so it never winds up and never limits the slope inside the swing.
+
+## Model run stopped at a plate edge in d_cosim
+With the stage written as a voltage equation on an internal node and OUT as an ideal voltage source, the run around the sequencer stopped with "timestep too small" at a code-7 plate edge, and with a 100 ns largest step Icarus saw time run backwards after a rejected step. The stage is now a current equation with physical conductances, OUT has a 200 ohm output resistance, and the run keeps ngspice's default largest step of 10 ns, as the whole-circuit bench does.
+
+## Exit read hid the reset release
+`whole` read the pre-test baseline when `start` rose at 25 us, only 5 us after the power-on reset ended, and OUT 5 us after `done`, also 5 us after a release. Every release of RST lifted OUT by about 10 mV for 30 to 40 us, so the two reads met the same point of the same bump and `exit_step_mv` read 0.08 mV, while OUT stood 8 mV above its settled baseline. Start now comes at 60 us, once the power-on release has settled.
