@@ -15,8 +15,9 @@ from kahu.model import ROOT, VTEST, ModelError, fit_parameters, includes, simula
 PULSES = 64
 SEED = 17
 # The noise enters as a seeded random step on a small capacitor into IN at
-# every plate edge. Each read spans one step, the difference of two draws, so
-# a draw is ENC / sqrt(2) of charge.
+# every plate edge, drawn by numpy's default generator from a fixed seed. Each
+# read spans one step, the difference of two draws, so a draw is ENC / sqrt(2)
+# of charge.
 NOISE_CAPACITOR = 10e-15
 HISTOGRAM_VVP = "kahu_seq_histogram.vvp"
 
@@ -36,14 +37,22 @@ def enc_of_noise_bench(folder, header, netlist):
     return enc.from_files(Path(folder) / "noise_spectrum.txt", Path(folder) / "transfer.txt").electrons
 
 
-def noise_lines(electrons, timing, seed=SEED):
+def noise_lines(electrons, timing, count, seed=SEED):
+    """A seeded PWL that steps to a new Gaussian draw 100 ns after each plate
+    edge, between the two reads, with 10 ns ramps that the solver can follow."""
     draw = electrons * enc.ELECTRON / math.sqrt(2) / NOISE_CAPACITOR
     period = (timing.hold + timing.rest) * timing.divide * cosim.CLOCK
-    # draws change 100 ns after each plate edge, between the two reads
+    values = np.random.default_rng(seed).normal(0.0, draw, count + 1)
+    points = [(0.0, values[0])]
+    for number in range(count):
+        change = cosim.first_edge(timing) + number * period + 100e-9
+        points += [(change, values[number]), (change + 10e-9, values[number + 1])]
+    wave = "\n".join(f"+ {time:.9g} {value:.6g}" for time, value in points)
     return "\n".join([
         "* seeded charge noise into IN",
-        f".option seed={seed}",
-        f"VNOISE noise_drive 0 dc 0 trrandom(2 {period:g} {cosim.first_edge(timing) + 100e-9:g} {draw:g} 0)",
+        "VNOISE noise_drive 0 pwl(",
+        wave,
+        "+ )",
         f"CNOISE noise_drive in {NOISE_CAPACITOR:g}",
     ])
 
@@ -83,7 +92,7 @@ def main():
         timing = schedule.Timing(pulses=PULSES)
         vvp = build_sequencer(folder, PULSES)
         failures, steps = cosim.run(folder, header, parameters, float(supply), timing, vvp,
-                                    extra=noise_lines(electrons, timing))
+                                    extra=noise_lines(electrons, timing, 7 * PULSES))
         spread = widths(steps, parameters["cunit"] * VTEST)
     except (ModelError, enc.EncError, OSError) as error:
         print(f"histogram: no figure, {error}", file=sys.stderr)
