@@ -67,8 +67,11 @@ abridge_record [{recorded_digital}] [{recorded}] logic_level
 .model logic_level dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=100p t_fall=100p
 
 {extra}
+* The trapezoidal rule stopped with "timestep too small" at a plate edge in
+* runs of a few hundred pulses, so the run integrates with Gear.
 .control
 set num_threads=1
+option method=gear
 tran 10n {stop:g}
 wrdata sequencer.txt v(out) {recorded_vectors}
 .endc
