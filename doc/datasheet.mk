@@ -17,7 +17,7 @@ datasheet-runs: build histogram
 	-$(SIGNOFF) sim signoff/kahu.toml noise --corner typical --at cdet=0,5p,10p,15p,20p --out $(DATASHEET_RUNS)/noise_cdet -j 5
 	$(SIGNOFF) sim signoff/kahu.toml loop --corner typical --at cdet=0,10p --out $(DATASHEET_RUNS)/loop -j 4
 	$(SIGNOFF) sim signoff/kahu.toml inject --corner typical --samples 0 --out $(DATASHEET_RUNS)/inject -j 1
-	$(SIGNOFF) sim doc/datasheet.toml field --corner typical --out $(DATASHEET_RUNS)/field -j 2
+	$(SIGNOFF) sim doc/datasheet.toml field --corner typical --out $(DATASHEET_RUNS)/field -j 3
 
 datasheet-plots:
 	$(PYTHON) -m kahu.plots $(DATASHEET_RUNS) doc/plots

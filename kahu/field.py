@@ -15,13 +15,13 @@ from kahu.model import ModelError, includes, read_table, run_law, simulate
 # within a few per cent of Isat, so the sweep is dense there.
 LEAKAGES = [0, 0.2e-9, 0.4e-9, 0.6e-9, 0.8e-9, 0.9e-9, 0.94e-9, 0.96e-9, 0.97e-9, 0.98e-9, 0.99e-9, 1.0e-9, 1.02e-9,
             1.05e-9]
-PERIODS = [20e-6, 30e-6, 40e-6, 50e-6, 60e-6, 80e-6, 100e-6]
+PERIODS = [40e-6, 50e-6, 60e-6, 80e-6]
 RATE_CHARGE = 60e-15
 RATE_PULSES = 20
-OVERLOADS = [0.1e-12, 0.2e-12, 0.5e-12, 1e-12, 2e-12]
+OVERLOADS = [0.1e-12, 0.2e-12, 0.5e-12, 1e-12]
 RECOVERED = 2e-3
 GAIN_DROP = 0.05
-WORKERS = 2
+WORKERS = 3
 # a 30 fC pulse gives 150 mV, so a step under 1 mV means it never arrived
 LEAST_STEP = 1e-3
 
