@@ -106,7 +106,7 @@ The plan was reviewed before any design work, and the first transistor cut was t
      - The phase margin is read from one folded phase value, and conditional stability is never looked at.
      - serious
      - The loop bench fails when the phase passes -180 degrees above 0 dB, and prints a gain margin.
-     - ``loop`` prints the least distance of the phase from -180 degrees over the whole curve above 0 dB and names every frequency where it passes; pytest cases with the fault's curve
+     - ``loop`` reads the margin at the 0 dB crossings, reads 0 when the phase passes -180 degrees anywhere above 0 dB, names each passage and the nearest approach in its log, and prints ``gain_margin_db``; pytest cases with the fault's curve and a conditionally stable loop
    * - 20
      - ``VLOOP`` in ``kahu_csa`` is an ideal source between the follower and OUT.
      - serious

@@ -73,8 +73,10 @@ def margins(freq, gain):
 
     Between samples the frequency, the gain in dB and the unwrapped phase are
     taken as linear, as ngspice's meas does. The phase margin is the least
-    distance of the phase from -180 degrees over every frequency where the gain
-    is at or above 0 dB, so a phase that passes -180 degrees there reads 0.
+    distance of the phase from -180 degrees at the 0 dB crossings. A phase that
+    passes -180 degrees anywhere the gain is at or above 0 dB makes the loop
+    conditionally stable, and the margin then reads 0. The nearest approach to
+    -180 degrees above 0 dB is kept for the log.
     """
     freq = np.asarray(freq, dtype=float)
     gain = np.asarray(gain, dtype=complex)
@@ -114,7 +116,7 @@ def margins(freq, gain):
 
     # Every stretch at or above 0 dB, cut at the interpolated crossings
     above = decibels >= 0
-    ends, passes, crossover = [], [], None
+    ends, passes, crossover, crossings = [], [], None, []
     for index in range(len(freq) - 1):
         if not above[index] and not above[index + 1]:
             continue
@@ -127,13 +129,14 @@ def margins(freq, gain):
                 crossover = (index, cut)
             else:
                 start = cut
+            crossings.append(point(index, cut))
         ends += [point(index, start), point(index, stop)]
         found = passing(index, start, stop)
         if found is not None:
             passes.append(found)
 
     nearest = min(ends, key=lambda end: end.distance)
-    phase_margin = 0.0 if passes else nearest.distance
+    phase_margin = 0.0 if passes else min(found.distance for found in crossings)
     if passes:
         nearest = passes[0]
     result = Margins(phase_margin, nearest, point(*crossover), passes)

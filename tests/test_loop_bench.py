@@ -211,17 +211,29 @@ def test_conditionally_stable_loop_fails_and_names_both_passages():
 
 
 @pytest.mark.parametrize("dip, crossover_phase, margin, nearest", [
-    # the dip comes closer than the crossover, and the other way round
-    (-150.0, -130.0, 30.0, 10e3),
+    # a dip that comes closer to -180 degrees than the crossover, and one that does not
+    (-150.0, -130.0, 50.0, 10e3),
     (-130.0, -150.0, 30.0, 1e6),
 ])
-def test_least_distance_in_either_order(dip, crossover_phase, margin, nearest):
+def test_margin_is_read_at_the_crossover_in_either_order(dip, crossover_phase, margin, nearest):
     decades = np.log10(FREQ / 100)
     decibels = 80 - 20 * decades
     phase = np.interp(decades, [0, 1, 2, 3, 4, 7], [-60, -90, dip, -90, crossover_phase, crossover_phase])
     result = loop.margins(FREQ, curve(FREQ, decibels, phase))
     assert result.phase_margin == pytest.approx(margin, abs=1e-6)
     assert result.nearest.frequency == pytest.approx(nearest, rel=1e-6)
+    assert not result.passes
+
+
+@pytest.mark.parametrize("first, second", [(-120.0, -140.0), (-140.0, -120.0)])
+def test_worst_of_several_crossovers_in_either_order(first, second):
+    decades = np.log10(FREQ / 100)
+    # 0 dB crossed downwards at 10 kHz, upwards at 100 kHz and downwards at 1 MHz
+    decibels = np.interp(decades, [0, 2, 2.5, 3, 4, 7], [40, 0, -10, 0, 0.0001, -60])
+    decibels = np.where(decades > 3, np.interp(decades, [3, 3.5, 4, 7], [0, 10, 0, -60]), decibels)
+    phase = np.interp(decades, [0, 1.5, 2, 2.5, 3, 3.5, 4, 7], [-90, first, first, -100, -100, second, second, second])
+    result = loop.margins(FREQ, curve(FREQ, decibels, phase))
+    assert result.phase_margin == pytest.approx(40.0, abs=1e-6)
     assert not result.passes
 
 
