@@ -10,9 +10,9 @@ VRST rst 0 0
 * the replica feed is not part of this path, so a source takes its 10 nA
 VREPLICA irep 0 0.5
 
-XBIAS vdd 0 ibias rst vbp vbn vbnc vbpc vbnf irep kahu_bias
+XBIAS vdd 0 ibias rst vref vbp vbn vbnc vbpc vbnf irep kahu_bias
 XSTAGE1 vdd 0 inp inn stage1 vbp vbpc vbn vbnc kahu_stage1
-XSTAGE2 vdd 0 stage1 stage2 vbp kahu_stage2
+XSTAGE2 vdd 0 stage1 stage2 ibias kahu_stage2
 XFOLLOW vdd 0 stage2 out vbnf kahu_follower
 CLOAD out 0 1p
 

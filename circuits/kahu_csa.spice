@@ -8,11 +8,11 @@ XAMP VDD VSS IN VREF OUT OUT IBIAS VTEST TEST_EN INJ0 INJ1 INJ2 TRIM0 TRIM1 TRIM
 
 .subckt kahu_amplifier VDD VSS IN VREF FOLLOW OUT IBIAS VTEST TEST_EN INJ0 INJ1 INJ2 TRIM0 TRIM1 TRIM2 RST ATB_EN ATB
 
-XBIAS VDD VSS IBIAS RST VBP VBN VBNC VBPC VBNF IREP kahu_bias
+XBIAS VDD VSS IBIAS RST VREF VBP VBN VBNC VBPC VBNF IREP kahu_bias
 
 * signal path, IN on the input that faces the mirror diode
 XSTAGE1 VDD VSS IN VREF STAGE1 VBP VBPC VBN VBNC kahu_stage1
-XSTAGE2 VDD VSS STAGE1 STAGE2 VBP kahu_stage2
+XSTAGE2 VDD VSS STAGE1 STAGE2 IBIAS kahu_stage2
 XFOLLOW VDD VSS STAGE2 FOLLOW VBNF kahu_follower
 
 * feedback network

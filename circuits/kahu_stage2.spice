@@ -3,6 +3,10 @@
 .subckt kahu_stage2 VDD VSS IN OUT VBP
 
 * load, 10 units of the 10 uA reference
+* The gate sits on the reference diode, not on the filtered VBP line. The drain
+* carries the whole output swing, and through the gate-drain capacitance it
+* moved the filtered line above its 6 kHz corner, which closed a second path
+* around the loop and took the phase through -180 degrees between 4 and 8 kHz.
 XLOAD OUT VBP VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=2 ad=14.5 as=14.5 pd=103 ps=103
 
 * gain device, Vov near 0.3 V lifts IN for the stage-1 cascodes
