@@ -103,9 +103,9 @@ XPFEEDC IREP FEED100N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd
 * The filters settle in 27 us and the replica gate in hundreds of us from
 * 10 nA, both too slow for the power-on reset. While RST is high the filter
 * resistors are shorted, and the replica gets about 100 nA more until its gate
-* comes within about 50 mV of its working level. A boost on every reset lifted
-* the gate by 0.1 V, and Mf's channel charge then lifted OUT by 10 mV for tens
-* of microseconds after each release. A larger boost would also lower Mf's
+* comes near its working level. A boost on every reset lifted the gate by
+* 0.1 V, and Mf's channel charge then lifted OUT by 10 mV for tens of
+* microseconds after each release. A larger boost would also lower Mf's
 * resistance enough to cost phase margin with RST high.
 XINVR RST VSS VSS VDD VDD RST_B sky130_fd_sc_hd__inv_1
 XBUFR RST_B VSS VSS VDD VDD RST_D sky130_fd_sc_hd__inv_1
@@ -118,10 +118,10 @@ XBOOST IREP RST_B BOOSTON VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 
 * replica level sense
 * The sense device sits on VREF like a replica leg and is as strong as about
-* forty of them, so it outdraws the 10 nA unit once the replica gate is within
-* Ut ln 4 of its level at 1 nA a leg, whatever the corner. The unit only
-* conducts while RST is high, so at idle the sense device pulls SENSE to VREF
-* and carries nothing.
+* fifty of them, so it outdraws the 10 nA unit once the replica gate is within
+* 50 to 75 mV of its working level at every corner. The unit only conducts
+* while RST is high, so at idle the sense device holds SENSE at VREF and
+* carries nothing.
 XPSENSE SENSEFEED FEED100N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSENSEON SENSE RST_B SENSEFEED VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSENSE SENSE IREP VREF VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
