@@ -111,10 +111,10 @@ XBUFR RST_B VSS VSS VDD VDD RST_D sky130_fd_sc_hd__inv_1
 * Both lines sit between 0.5 and 0.9 V, where only an NMOS switch conducts.
 XBYPASSP IBIAS RST_D VBP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XBYPASSN VBN_RAW RST_D VBN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Boost of about 65 nA from a short device, a quarter of the gate area of a
-* 10-unit mirror. The 100 nA node charges its gates from 100 nA at power-on, so
-* a light load lets the boost start about 5 us earlier in the reset. The
-* boost's ratio needs no accuracy.
+* Boost of about 65 nA from one short device, whose 40 um2 of gate is an
+* eighth of what ten mirror units would hang on the 100 nA node. That node
+* charges its gates from 100 nA at power-on, so the boost starts about 5 us
+* earlier in the reset. The boost needs no accurate ratio.
 XPBOOST BOOST FEED100N VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XLIMIT BOOSTON SENSE_B BOOST VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XBOOST IREP RST_B BOOSTON VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
