@@ -126,7 +126,8 @@ XBOOST IREP RST_B BOOSTON VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * while RST is high, so at idle the sense device holds SENSE at VREF and
 * carries nothing.
 XPSENSE SENSEFEED FEED100N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSENSEON SENSE RST_B SENSEFEED VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* long switch, a minimum one leaked 1.3 nA at fast_hot while off
+XSENSEON SENSE RST_B SENSEFEED VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSENSE SENSE IREP VREF VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XINVS SENSE VSS VSS VDD VDD SENSE_B sky130_fd_sc_hd__inv_1
 
