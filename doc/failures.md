@@ -66,7 +66,7 @@ With the longer cascodes the loop at the crossing of ss transistors with low res
 Once the loop bench read the phase over the whole curve, every condition read 0 degrees. With the 10 pF sensor the phase passed -180 degrees at 4.0 and 8.4 kHz (80 and 62 dB of loop gain), and with no sensor it rose through +180 degrees at 31 kHz. The stage-2 load took its gate from the filtered VBP line, and its gate-drain capacitance (about 30 fF against 27 pF) coupled the whole stage-2 swing into that line above the filter's 6 kHz corner. VBP then moved by 2 to 3 times OUT at 1 to 3 kHz and fed the tail, the sinks and the load, which closed a second, lagging path. The load's gate now sits on the reference diode, which holds it at 12 kohm, and VBP moves by less than 1 % of OUT. The phase then dips to -154 degrees at 6.3 kHz with the sensor and -139 degrees at 11 kHz without, which is the dip of the amplifier pole near 1.4 kHz and the feedback pole Rf(Ct + Cf). The stage-2 load's own noise is divided by the first stage's gain, so it needs no filter.
 
 ## OUT lifted by 10 mV after every reset release
-The replica boost ran whenever RST was high, so each 4 us test reset lifted the replica gate from 0.810 to 0.906 V at typical. After the release the gate fell back over about 10 us, and Mf's channel charge, which follows its gate, came out into IN and OUT: 10.2 mV at the peak and 8.1 mV 5 us after the release. The boost now passes through a switch that a sense device opens once the replica gate is within 50 to 75 mV of its level. The sense device sits on VREF like the replica legs, so its trip point follows them at every corner. After a 4 us reset OUT is now 0.6 mV high 5 us after the release.
+The replica boost ran whenever RST was high, so each 4 us test reset lifted the replica gate from 0.810 to 0.906 V at typical. After the release the gate fell back over about 10 us, and Mf's channel charge, which follows its gate, came out into IN and OUT: 10.2 mV at the peak and 8.1 mV 5 us after the release. The boost now passes through a switch that a sense device opens once the replica gate is within 50 to 75 mV of its level. The sense device sits on VREF like the replica legs, so its trip point follows them at every corner. After a 4 us reset OUT is now 0.6 mV high 5 us after the release. The boost then had to wait for the sense unit's 10 nA, which comes from the slow 100 nA node, and start-up at slow_cold grew from 47.6 to 62.2 us. The boost now comes from one 10/4 device in place of a 40/8, which takes 280 um2 of gate off that node, and start-up takes 29 to 38 us. The first sense switch was a minimum device, which leaked 1.3 nA at fast_hot while off, so the sense leg counted in `headroom` at -49 mV. At L = 1 it leaks too little to count.
 
 ## Phase margin over the whole curve below 55 degrees
 With the second path gone the loop has no passage through -180 degrees, but the reading over the whole curve is the least distance from -180 degrees wherever the loop gain is above 0 dB. At typical that is 25.7 degrees at 6.3 kHz with the 10 pF sensor and 41.2 degrees at 11 kHz without, while the crossover itself keeps 82 to 88 degrees. The feedback network's pole Rf(Ct + Cf) and zero RfCf are (Ct + Cf)/Cf = 64 apart at 10 pF, so β alone lags by up to 76 degrees near 4 kHz, where the amplifier, with its pole near 1.4 kHz, already lags by 70. With RST high the reset path moves the same pair up to 12 kHz and 800 kHz, and β's 76 degrees then add to the amplifier's full 90 (15.2 degrees at 106 kHz at 10 pF, 38.6 degrees at 299 kHz without a sensor). The ratio is set by the capacitors, so no value of the reset resistor or of Mf's current changes it. We tried three things. The stage-2 load on the reference diode gives the figures above. A 25/0.5 stage-2 load, 6 dB less gain, raised the 10 pF reading to 33.9 degrees at a cost in DC loop gain that the linearity budget does not allow, so it was not kept. Removing the replica boost from the test resets raised the reset reading from 14.7 to 15.2 degrees only. A reading of 55 degrees needs the amplifier's dominant pole above about 10 kHz (DC gain near 85 dB at this bandwidth) in normal operation and above about 100 kHz with RST high, which is a change of compensation, not of the bias.
