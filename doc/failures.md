@@ -70,3 +70,12 @@ With the stage written as a voltage equation on an internal node and OUT as an i
 
 ## Exit read hid the reset release
 `whole` read the pre-test baseline when `start` rose at 25 us, only 5 us after the power-on reset ended, and OUT 5 us after `done`, also 5 us after a release. Every release of RST lifted OUT by about 10 mV for 30 to 40 us, so the two reads met the same point of the same bump and `exit_step_mv` read 0.08 mV, while OUT stood 8 mV above its settled baseline. Start now comes at 60 us, once the power-on release has settled.
+
+## Loop phase through -180 degrees near 5 kHz
+Once the loop bench read the phase over the whole curve, every condition read 0 degrees. With the 10 pF sensor the phase passed -180 degrees at 4.0 and 8.4 kHz (80 and 62 dB of loop gain), and with no sensor it rose through +180 degrees at 31 kHz. The stage-2 load took its gate from the filtered VBP line, and its gate-drain capacitance (about 30 fF against 27 pF) coupled the whole stage-2 swing into that line above the filter's 6 kHz corner. VBP then moved by 2 to 3 times OUT at 1 to 3 kHz and fed the tail, the sinks and the load, which closed a second, lagging path. The load's gate now sits on the reference diode, which holds it at 12 kohm, and VBP moves by less than 1 % of OUT. The phase then dips to -154 degrees at 6.3 kHz with the sensor and -139 degrees at 11 kHz without, which is the dip of the amplifier pole near 1.4 kHz and the feedback pole Rf(Ct + Cf). The stage-2 load's own noise is divided by the first stage's gain, so it needs no filter.
+
+## OUT lifted by 10 mV after every reset release
+The replica boost ran whenever RST was high, so each 4 us test reset lifted the replica gate from 0.810 to 0.906 V at typical. After the release the gate fell back over about 10 us, and Mf's channel charge, which follows its gate, came out into IN and OUT: 10.2 mV at the peak and 8.1 mV 5 us after the release. The boost now passes through a switch that a sense device opens once the replica gate is within 50 to 75 mV of its level. The sense device sits on VREF like the replica legs, so its trip point follows them at every corner. After a 4 us reset OUT is now 0.6 mV high 5 us after the release. The boost then had to wait for the sense unit's 10 nA, which comes from the slow 100 nA node, and start-up at slow_cold grew from 47.6 to 62.2 us. The boost now comes from one 10/4 device in place of a 40/8, which takes 280 um2 of gate off that node, and start-up takes 29 to 38 us. The first sense switch was a minimum device, which leaked 1.3 nA at fast_hot while off, so the sense leg counted in `headroom` at -49 mV. At L = 1 it leaks too little to count.
+
+## Phase margin read over the whole curve
+The first whole-curve reading took the least distance of the phase from -180 degrees wherever the loop gain was above 0 dB. Once the second path through VBP was gone, that still read 26 degrees at typical with the 10 pF sensor and 15 degrees with RST high, from the dip that the amplifier's pole near 1.4 kHz and the feedback network's pole Rf(Ct + Cf) make at a few kHz, where the loop gain is 45 to 64 dB and the phase never reaches -180 degrees. That dip is the ordinary shape of this loop, not a conditional stability. The bench now reads the margin at the 0 dB crossings and reads 0 when the phase passes -180 degrees anywhere above 0 dB, and its log names the nearest approach.
