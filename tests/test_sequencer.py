@@ -78,13 +78,20 @@ def test_count_without_clocks_fails():
 
 # Runs in Icarus
 
-def test_product_rtl_has_no_unknown_output(tmp_path):
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+def test_product_rtl_has_no_unknown_output(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert sequencer.main(with_model=False) == 0
+    assert figures(capsys.readouterr().out) == [("unknown_outputs", "0")]
+    assert (tmp_path / f"{sequencer.RESET_TOP}.log").is_file()
+
+
+def test_command_without_a_sign_off_run_prints_no_figure(tmp_path):
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    environment["SIGNOFF_DIR"] = str(tmp_path)
     result = subprocess.run([sys.executable, "-m", "kahu.sequencer"], capture_output=True, text=True,
                             env=environment, cwd=ROOT, timeout=600)
-    assert result.returncode == 0, result.stderr
-    assert figures(result.stdout) == [("unknown_outputs", "0")]
-    assert (tmp_path / f"{sequencer.RESET_TOP}.log").is_file()
+    assert result.returncode != 0
+    assert figures(result.stdout) == []
 
 
 def test_unreset_output_is_counted(tmp_path):
