@@ -121,7 +121,7 @@ The plan was reviewed before any design work, and the first transistor cut was t
      - Nothing states the limits on mean input current, leakage and overload recovery.
      - minor
      - The datasheet gives them with measured curves.
-     - comes with the datasheet; not written yet
+     - the datasheet's "Limits in the field", measured on the extracted core by ``make datasheet`` (``python3 -m kahu.field``): largest mean input current, leakage for a 5 % gain drop and overload recovery against charge
    * - 23
      - The product defaults of the sequencer are never simulated, and the overshoot clamp is not stated.
      - minor
@@ -151,7 +151,7 @@ The plan was reviewed before any design work, and the first transistor cut was t
 Found while building the first cut
 ----------------------------------
 
-These came up in runs of the first cut, outside the review tables above.
+These came up in runs of the first cut and of the repaired design, outside the review tables above.
 
 .. list-table::
    :header-rows: 1
@@ -177,3 +177,13 @@ These came up in runs of the first cut, outside the review tables above.
      - minor
      - Both benches calibrate with a 30 fC pulse at code 4 and then run at the chosen code, as ``pulse`` does.
      - ``linearity``, ``loop``
+   * - R4
+     - Read over the whole curve, the loop's phase passed -180 degrees at 4 and 8 kHz with 80 to 62 dB of loop gain (10 pF) and at 31 kHz without a sensor. The stage-2 load's gate-drain capacitance coupled the output swing into the filtered VBP line above its 6 kHz corner and closed a second, lagging path.
+     - serious
+     - The stage-2 load takes its gate from the reference diode, off the filtered line.
+     - ``loop`` (``phase_margin``, ``phase_margin_reset``), which reads 0 if the phase passes -180 degrees above 0 dB
+   * - R5
+     - Every RST pulse boosted the replica, whose gate then fell back over about 10 us after the release while Mf's channel charge lifted OUT by 10 mV. ``whole`` read its baseline 5 us after the power-on release and missed it, because both reads met the same bump.
+     - serious
+     - The boost stops once a sense device on VREF sees the replica gate within about 60 mV of its level, so a reset in a test gets none. ``whole`` reads its baseline 40 us after the power-on release.
+     - project row ``test_exit``; ``startup``; ``headroom`` (the sense leg's leakage)

@@ -21,7 +21,9 @@ kahu-charge is a low-noise charge-sensitive amplifier for a mixed-signal microco
  IBIAS, RST --[kahu_bias] mirrors, tracking cascode lines, filtered lines, 10 nA replica feed
 ```
 
-The sensor pulls charge out of IN, stage 2 inverts and the follower does not, so OUT steps up by Q/Cf. Cf is a 160 fF MIM plate plus three trim units, and the tester picks the TRIM code nearest to 5 mV/fC (code 4 at typical, 200 fF). The input pair sits in its own n-well on its tail, so VDD ripple does not reach IN. While RST is high the bias filters are bypassed and the replica gets an extra 100 nA, so the amplifier is biased by the end of the power-on reset.
+The sensor pulls charge out of IN, stage 2 inverts and the follower does not, so OUT steps up by Q/Cf. Cf is a 160 fF MIM plate plus three trim units, and the tester picks the TRIM code nearest to 5 mV/fC (code 4 at typical, 200 fF). The input pair sits in its own n-well on its tail, so VDD ripple does not reach IN. While RST is high, IN is tied to OUT, the bias filters are bypassed, and the replica gets an extra current until its gate is within about 60 mV of its working level, so the amplifier is biased by the end of the power-on reset and a short reset during a test leaves OUT where it was.
+
+In test mode the sequencer (`rtl/kahu_seq.sv`) holds RST through `amp_reset` for 4 µs as it enters and as it leaves, steps the injection codes 1 to 7 and strobes `sample` before and after each plate edge. A Verilog-A model (`model/kahu_csa.va`) takes its parameters from block runs at each corner and carries the sequencer's own bench and a many-pulse histogram.
 
 kahu_stage1, kahu_feedback and kahu_cf are drawn by `layout/kahu_core.py` (`make layout`). The picture is made by `make layout-plot`, outside CI.
 
@@ -29,54 +31,40 @@ kahu_stage1, kahu_feedback and kahu_cf are drawn by `layout/kahu_core.py` (`make
 
 ## Results
 
-The figures below come from one run of `.ci/run` in a clean clone with an empty HOME, on the committed design, which ran `signoff run` on every configuration in `signoff/`. In `signoff/kahu.toml`, kahu_stage1, kahu_feedback and kahu_cf are simulated from their extracted layout (capacitance only) and every other block from its schematic with junction areas and estimated wire loads, so signoff marks these rows "on the schematic". The main configuration has the five corners of the specification and a sixth, `slow_hot_passives_low` (ss, 1.62 V, 70 °C, low resistors and capacitors), a crossing kept as a corner (`doc/crossings.md`).
+The [datasheet](doc/datasheet.md) has every row with its figure at typical, its worst figure and its netlist, the main curves and the limits met in the field. The main rows, from the clean-clone CI run below, with kahu_stage1, kahu_feedback and kahu_cf simulated from their extracted layout (capacitance only) and every other block from its schematic with junction areas and estimated wire loads, so signoff marks them "on the schematic":
 
-| Row | Limit | typical | Worst | Where | Netlist |
-|---|---|---|---|---|---|
-| Peak charge gain after trim | 4.5 to 5.5 mV/fC | 4.96 | 5.11 | slow_hot | extracted core |
-| Nonlinearity, 10 to 60 fC | ≤ 0.5 % | 0.013 | 0.025 | slow_hot | extracted core |
-| Rise time 10-90 % | ≤ 250 ns | 135 | 172 | fast_hot | extracted core |
-| Overshoot | ≤ 5 % | 0 | 0 | every corner | extracted core |
-| Baseline shift, 300 pA | ≤ 40 mV | 10.9 | 12.6 | slow_hot | extracted core |
-| Gain change, 300 pA | ≤ 5 % | 0.061 | 0.12 | fast_hot | extracted core |
-| ENC, 10 pF, 1 us CR-RC | ≤ 450 e | 312 | 376 | fast_hot | extracted core |
-| Injection error, codes 1 to 7 | ≤ 3 % | 0.22 | 0.36 | slow_hot | extracted core |
-| Injection error, 8 mismatch samples | ≤ 3 % | | 0.61 | typical, sample 1 | extracted core |
-| Quiescent power | ≤ 3.5 mW | 2.58 | | | extracted core |
-| Whole circuit through the test sequence | ≤ 3 % | 0.13 | 0.19 | slow_hot_passives_low | extracted core |
-| Phase margin, 0 and 10 pF, bus off and on | ≥ 55° | 82.3 | 64.1 | slow_hot_passives_low, 0 pF, bus on | extracted core |
-| Phase margin with RST high (project row) | ≥ 55° | 70.3 | 60.5 | fast_hot, 10 pF | extracted core |
-| Start-up to settled output and replica | ≤ 500 us | 38.4 | 47.6 | slow_cold | extracted core |
-| VDD-to-OUT gain, 10 kHz to 1 MHz (project row) | ≤ 0.1 V/V | 0.047 | 0.090 | slow_hot_passives_low | extracted core |
-| Saturation margin, idle and at 60 fC (project row) | ≥ 50 mV | 121 | 70 | fast_hot | extracted core |
-| Isat from the pulse decay (project row) | 0.8 to 1.2 nA | 0.97 | 1.09 | fast_hot | extracted core |
-| Isat, 8 mismatch samples (project row) | 0.8 to 1.2 nA | | 0.85 | typical, sample 5 | extracted core |
-| ENC at typical (stretch) | ≤ 300 e | 312, missed | | | extracted core |
-| Rise time (stretch) | ≤ 150 ns | 135 | 172, missed | fast_hot | extracted core |
-| First-stage input noise at 160 kHz (kahu_stage1) | ≤ 5.5 nV/√Hz | 4.48 | 5.23 | fast_hot | extracted cell |
-| Mf current with 10 nA in (kahu_feedback) | 0.9 to 1.1 nA | 0.986 | 0.983 to 0.989 | every corner | extracted cell |
-| IN-to-OUT capacitance against the MIM law (kahu_cf) | ≤ 2 % | 0.69 | 0.81 | fast_cold, fast_hot | extracted cell |
+| Row | Limit | typical | Worst | Where |
+|---|---|---|---|---|
+| Peak charge gain after trim | 4.5 to 5.5 mV/fC | 4.96 | 5.10 | slow_cold |
+| Nonlinearity, 10 to 60 fC | ≤ 0.5 % | 0.0095 | 0.016 | fast_hot |
+| Rise time 10-90 % | ≤ 250 ns | 135 | 172 | fast_hot |
+| Overshoot | ≤ 5 % | 0 | 0 | every corner |
+| Baseline shift, 300 pA | ≤ 40 mV | 10.9 | 12.6 | slow_hot |
+| ENC, 10 pF, 1 us CR-RC | ≤ 450 e | 312 | 374 | fast_hot |
+| Injection error, codes 1 to 7 | ≤ 3 % | 0.066 | 0.55 | typical, mismatch sample 5 |
+| Quiescent power | ≤ 3.5 mW | 2.58 | | |
+| Whole circuit through the test sequence | ≤ 3 % | 0.14 | 0.17 | slow_hot |
+| Phase margin, with RST low and high | ≥ 55° | 72.8 | 64.0 | slow_hot_passives_low, 0 pF, bus on |
+| Start-up | ≤ 500 us | 33.1 | 37.6 | slow_cold |
+| Exit step 5 us after `done` (project row) | ≤ 5 mV | 0.49 | 0.76 | fast_hot |
+| Model against transistors, charge gain | ≤ 3 % | 0.028 | 0.42 | fast_hot |
+| Sequencer bench, reset test, flow violations | 0 | 0, 0, 0 | | |
+| Sequencer slack, slow and fast corners | ≥ 0 ns | 0.430 and 0.115 | | |
+| ENC at typical (stretch) | ≤ 300 e | 312, missed | | |
+| Rise time (stretch) | ≤ 150 ns | 135 | 172, missed | fast_hot |
 
-The three drawn cells are DRC clean in KLayout and Magic and match their schematics in LVS. Their areas are 21,023 µm² (kahu_stage1), 650 µm² (kahu_feedback) and 212 µm² (kahu_cf). Overshoot is printed as 0 when the peak lies below the line fitted to the 1 to 3 us tail, which it does at every corner. Headroom counts every device of the bias, both stages and the follower except the MOS capacitors, devices off at idle and at the peak (the reset bypass switches), and the top device of the PMOS cascode line, which sits at the edge of triode by design.
+Every binding row is met at all six corners, and the two stretch rows are missed. Overshoot is clamped at 0 when the peak lies under the straight line fitted to the 1 to 3 µs tail, which it does at every corner (0.83 % of the step under the line at typical), and the `pulse` log then says so and gives the distance. The phase margin is read at the 0 dB crossings and reads 0 if the phase passes −180 degrees anywhere the loop gain is above 0 dB. The main configuration has the five corners of the specification and a sixth, `slow_hot_passives_low` (ss, 1.62 V, 70 °C, low resistors and capacitors), a crossing kept as a corner (`doc/crossings.md`).
 
-The trim code that the calibration pulse picks, and the gain at that code:
+The planted faults are caught: the Miller capacitor taken from OUT fails `phase_margin`, the replica drawn and netlisted with one leg fails `feedback_isat` of kahu_feedback (and moves the model's Isat tenfold, see the datasheet), the input pair's well tap drawn to VDD fails `lvs` of kahu_stage1, and the sequencer skipping the last pulse of each code fails `sequencer_bench`.
 
-| Corner | typical | slow_cold | slow_hot | fast_cold | fast_hot | slow_hot_passives_low |
-|---|---|---|---|---|---|---|
-| Trim code | 4 | 1 | 1 | 7 | 7 | 7 |
-| Gain, mV/fC | 4.96 | 5.11 | 5.11 | 4.99 | 4.98 | 4.99 |
-
-The planted faults are caught: the Miller capacitor taken from OUT fails `phase_margin`, the replica drawn and netlisted with one leg fails `feedback_isat` of kahu_feedback, and the input pair's well tap drawn to VDD fails `lvs` of kahu_stage1. The Verilog-A model, the sequencer's `amp_reset`, its bench and reset test, the logic fault, the tests of the measurement code inside the decks and the datasheet are not built yet. They stand in `signoff/pending`, which CI prints.
-
-In the latest such run, which gave the same figures, `signoff run` took 1010 s on 8 cores for all four configurations, of which the main configuration's rows took 667 s and its fault 312 s. Benches run side by side, so a run's own time depends on the load. At typical, single runs took from 2 s (`supply`) and 6 s (`noise`) to 95 s (`startup`), 131 s (`linearity`) and 189 s (`whole`). CI prints each run's time after `signoff run` (`python3 -m kahu.bench_times`).
+@RUNTIMES@
 
 ## Commands
 
     make typical    # simulates the amplifier at typical and prints its figures
-    make test       # builds the sequencer and the drawn cells and runs the unit tests
-    make flow       # runs the sequencer through the stock OpenROAD flow and prints its figures
+    make test       # builds the sequencer, the model and the drawn cells and runs the unit tests
 
-`make signoff` runs `signoff run` on every configuration in `signoff/`, which is what CI does after the unit tests (`.ci/run`). `make crossings` runs the shortest benches at the crossings of `doc/crossings.md`, outside CI.
+`make signoff` runs `signoff run` on every configuration in `signoff/`, which is what CI does after the unit tests (`.ci/run`). Outside CI, `make flow` runs the sequencer through the stock OpenROAD flow, `make crossings` runs the shortest benches at the crossings of `doc/crossings.md`, `make histogram` runs the many-pulse histogram and `make datasheet` makes every run and plot of the datasheet (matplotlib is needed for the plots only).
 
 ## Sign-off
 
@@ -89,13 +77,13 @@ The `flow` bench runs kahu_seq through the stock OpenROAD flow for sky130hd with
 | Figure | Limit | Run under signoff |
 |---|---|---|
 | violations | 0 | 0 |
-| slack_slow_ns (hold) | ≥ 0 | 0.336 |
-| slack_fast_ns (hold) | ≥ 0 | 0.136 |
-| setup slack, slow and fast | | 12.45 and 14.82 ns |
-| die, core and cell area | | 5,442, 4,848 and 1,822 µm² |
-| utilisation | | 37.6 % |
+| slack_slow_ns (hold) | ≥ 0 | 0.430 |
+| slack_fast_ns (hold) | ≥ 0 | 0.115 |
+| setup slack, slow and fast | | 12.84 and 14.86 ns |
+| die, core and cell area | | 6,593, 5,991 and 2,267 µm² |
+| utilisation | | 37.8 % |
 
-Runs took 90 to 110 s on two cores, and `make flow` gives the same figures.
+`make flow` gives the same figures.
 
 ## Layout of the repository
 
@@ -103,11 +91,12 @@ Runs took 90 to 110 s on two cores, and `make flow` gives the same figures.
 |---|---|
 | `circuits/` | one leaf subcircuit a file, and `kahu_csa.spice`, which wires them with the estimated wire loads between blocks |
 | `layout/` | the gdstk script that draws kahu_stage1, kahu_feedback and kahu_cf, and the script for their picture |
-| `benches/` | ngspice decks, one a row group, the shared bench environment and the ENC post script |
+| `benches/` | ngspice decks, one a row group, the shared bench environment, the post scripts that compute each deck's figures, and the sequencer's reset testbench |
 | `rtl/` | the test sequencer and its d_cosim wrapper |
+| `model/` | the Verilog-A model of the amplifier |
 | `flow/` | the sequencer's OpenROAD configuration and SDC, the script that runs the flow, and the per-corner timing script |
-| `kahu/` | Python: ENC from the noise spectrum and the complex transfer, the headroom bench, the flow bench, bench run times |
+| `kahu/` | Python: every figure the benches compute (ENC, loop margins, pulse, linearity, injection, start-up and the rest), the headroom, model, sequencer and flow benches, the model fit, the field-limit runs, the histogram, the datasheet plots and bench run times |
 | `crossings/` | configurations and the make target for the crossing runs, kept outside `signoff/` |
 | `tests/` | pytest cases, inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the configurations, the locked limits and the pending list |
-| `doc/` | the design review table, the crossing runs, the design failures met so far and the layout picture |
+| `doc/` | the datasheet and its plots, the design review table, the crossing runs, the design failures met so far and the layout picture |
