@@ -40,9 +40,39 @@ In `kahu_crossings`, `kahu_stage1`, `kahu_feedback` and `kahu_cf` are simulated 
 
 ## Results
 
-Three sets of runs were made. The last one holds for the design as it stands.
+Four sets of runs were made. The last one holds for the design as it stands.
 
-### Last run, with the first stage drawn
+### Last run, after the bias repair
+
+`make crossings`, started on Thu Dec 24 06:21:49 UTC 2026 and finished at 06:29:30 (7 min 41 s, four runs at a time, while other simulations shared the machine), on the design in which the stage-2 load takes its gate from the reference diode and the replica boost stops near the replica's working level. All 32 runs gave figures and exited with status 0. `kahu_stage1`, `kahu_feedback` and `kahu_cf` are simulated from their extracted layout and every other block from the schematic. No binding row was missed, and the stretch rise row was missed at fast_hot_low_supply and fast_cold_passives_high, as before.
+
+| Figure | Limit | slow_cold_nominal_passives | fast_hot_low_supply | slow_hot_passives_low | fast_cold_passives_high |
+|---|---|---|---|---|---|
+| `pulse.gain_mv_fc` | 4.5 to 5.5 | 4.960 | 4.945 | 4.986 | 5.093 |
+| `pulse.trim_code` | | 4 | 4 | 7 | 1 |
+| `pulse.rise_ns` | ≤ 250 | 121.0 | 201.6 | 118.8 | 163.3 |
+| `pulse.rise_ns`, stretch | ≤ 150 | 121.0 | 201.6, missed | 118.8 | 163.3, missed |
+| `pulse.overshoot_pct` | ≤ 5 | 0 | 0 | 0 | 0 |
+| `pulse.isat_na` | 0.8 to 1.2 | 0.929 | 0.963 | 0.929 | 0.999 |
+| `headroom.margin_mv` | ≥ 50 | 102.1 | 67.1 | 117.8 | 109.7 |
+| `supply.rejection_vv` | ≤ 0.1 | 0.058 | 0.094 | 0.087 | 0.036 |
+| `startup.settle_us` | ≤ 500 | 37.4 | 31.3 | 34.0 | 32.3 |
+| `inject.error_pct` | ≤ 3 | 0.067 | 0.086 | 0.089 | 0.081 |
+| `feedback.isat_na` | 0.9 to 1.1 | 0.983 | 0.989 | 0.987 | 0.985 |
+| `cf.error_pct` | ≤ 2 | 0.695 | 0.695 | 0.805 | 0.604 |
+
+Loop phase margin in degrees, read at the 0 dB crossings (limit 55 for both rows). No run shows the phase passing -180 degrees above 0 dB.
+
+| Condition | slow_cold_nominal_passives | fast_hot_low_supply | slow_hot_passives_low | fast_cold_passives_high |
+|---|---|---|---|---|
+| 0 pF, test bus off | 88.8 | 83.1 | 68.1 | 100.3 |
+| 10 pF, test bus off | 88.8 | 88.4 | 84.4 | 91.8 |
+| 0 pF, test bus on | 85.0 | 79.2 | 64.0 | 96.7 |
+| 10 pF, test bus on | 87.4 | 87.4 | 82.8 | 90.7 |
+| 0 pF, RST high | 87.0 | 79.8 | 65.5 | 98.5 |
+| 10 pF, RST high | 74.4 | 67.2 | 67.0 | 76.1 |
+
+### Earlier run, with the first stage drawn
 
 `make crossings`, started on Thu Dec 24 02:37:26 UTC 2026 and finished at 02:43:04 (5 min 38 s, four runs at a time, while other simulations shared the machine). All 32 runs gave figures and exited with status 0. `kahu_stage1`, `kahu_feedback` and `kahu_cf` are simulated from their extracted layout and every other block from the schematic. The `feedback` and `cf` figures come from the extracted cells.
 
