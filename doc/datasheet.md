@@ -10,7 +10,7 @@ Features:
 - seven injection codes of 10 fF units switched from VTEST, read through the analog test bus;
 - a Verilog-A model that takes its parameters from block simulations at the same corner.
 
-Every figure below names the run that made it and the netlist it came from. "Extracted" means that kahu_stage1, kahu_feedback and kahu_cf were simulated from their extracted layout (capacitance only) and every other block from its schematic with junction areas and estimated wire loads. "Schematic" means the same blocks without the layout, and "model" means the Verilog-A model.
+Every figure below names the run that made it and the netlist it came from. The "extracted core" is kahu_stage1, kahu_feedback and kahu_cf simulated from their extracted layout (capacitance only), with every other block from its schematic with junction areas and estimated wire loads. An "extracted cell" is one drawn cell alone, "model" is the Verilog-A model, and the sequencer figures come from its RTL in Icarus or from its routed layout.
 
 ## Block diagram
 
@@ -108,7 +108,7 @@ The trim code that the calibration pulse picks is 4 at typical, 1 at the slow co
 
 ## Typical curves
 
-Made by `make datasheet` (the runs) and `python3 -m kahu.plots` (the pictures), at typical unless a corner is named, on the extracted core. The histogram comes from the model and the sequencer.
+Made by one `make datasheet` run on 24 December 2026 (the runs, under `build/datasheet`) and `python3 -m kahu.plots` (the pictures), on the same design as the CI run, at typical unless a corner is named, on the extracted core. The histogram comes from the model and the sequencer.
 
 **Pulse response at the five corners.** 30 fC on 10 pF after trim, OUT minus its baseline. The tail falls at Isat/Cf, about 5 mV/µs.
 
@@ -136,7 +136,7 @@ Made by `make datasheet` (the runs) and `python3 -m kahu.plots` (the pictures), 
 
 ## Limits in the field
 
-The amplifier keeps its gain as long as the mean current into IN stays below Isat. Past it, Mf cannot return the charge and OUT runs to its clip near 1.19 V. These limits come from `make datasheet` (`python3 -m kahu.field`), at typical on the extracted core, where Isat is 0.986 nA.
+The amplifier keeps its gain as long as the mean current into IN stays below Isat. Past it, Mf cannot return the charge and OUT runs to its clip near 1.19 V. These limits come from the same `make datasheet` run (`python3 -m kahu.field`), at typical on the extracted core, where Isat is 0.986 nA.
 
 | Limit | Measured | Against Isat |
 |---|---|---|
