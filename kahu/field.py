@@ -2,13 +2,13 @@
 
 import json
 import math
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
+from kahu import spice
 from kahu.model import ModelError, includes, read_table, run_law, simulate
 
 # The gain holds until the baseline reaches OUT's clip, which takes a leakage
@@ -212,14 +212,11 @@ def run_overload(folder, header, netlist):
 
 def main():
     try:
-        folder, header, netlist = (os.environ.get(name) for name in
-                                   ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-        if not (folder and header and netlist):
-            raise ModelError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run under signoff)")
+        folder, header, netlist = spice.run_environment()
         results = {"leakage": run_leakage(folder, header, netlist),
                    "rate": run_rate(folder, header, netlist),
                    "overload": run_overload(folder, header, netlist)}
-    except (ModelError, OSError) as error:
+    except (ModelError, spice.SpiceError, OSError) as error:
         print(f"field: no figure, {error}", file=sys.stderr)
         return 1
     Path(folder, "field.json").write_text(json.dumps(results, indent=1))

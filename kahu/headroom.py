@@ -2,13 +2,13 @@
 
 import csv
 import math
-import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 from string import Template
+
+from kahu import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -51,7 +51,6 @@ SUMMARY = "headroom.csv"
 SHOWN_DEVICES = 8
 
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
-SIMULATION_ERROR = re.compile(r"^\s*error|simulation\(s\) aborted|timestep too small", re.IGNORECASE)
 
 STIMULUS = """\
 .param charge=60f
@@ -293,23 +292,12 @@ def control_text(devices):
 def simulate(deck, timeout=SIMULATION_TIMEOUT):
     """Run ngspice on a deck in its folder and refuse a run with any error."""
     deck = Path(deck)
-    log = deck.with_name(LOG)
     for table in (IDLE_TABLE, PEAK_TABLE):
         deck.with_name(table).unlink(missing_ok=True)
     try:
-        with open(log, "w") as output:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=output,
-                                  stderr=subprocess.STDOUT, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise HeadroomError(f"ngspice ran for more than {timeout} s") from None
-    except OSError as error:
-        raise HeadroomError(f"ngspice cannot be started: {error}") from None
-    text = log.read_text(errors="replace")
-    errors = [line.strip() for line in text.splitlines() if SIMULATION_ERROR.search(line)]
-    if done.returncode != 0 or errors:
-        first = f", first error {errors[0][:120]!r}" if errors else ""
-        raise HeadroomError(f"ngspice failed with exit {done.returncode}{first}, see {log}")
-    return text
+        return spice.batch(deck, deck.with_name(LOG), timeout)
+    except spice.SpiceError as error:
+        raise HeadroomError(str(error)) from None
 
 
 # Tables
@@ -452,12 +440,9 @@ def measure(folder, header, netlist, root=ROOT):
 
 def main():
     try:
-        folder, header, netlist = (os.environ.get(name) for name in
-                                   ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-        if not (folder and header and netlist):
-            raise HeadroomError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run under signoff)")
+        folder, header, netlist = spice.run_environment()
         worst, lines = measure(folder, header, netlist)
-    except (HeadroomError, OSError) as error:
+    except (HeadroomError, spice.SpiceError, OSError) as error:
         print(f"headroom: no margin, {error}", file=sys.stderr)
         return 1
     for line in lines:

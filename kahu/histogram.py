@@ -2,14 +2,13 @@
 
 import json
 import math
-import os
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from kahu import cosim, enc, schedule
+from kahu import cosim, enc, schedule, spice
 from kahu.model import ROOT, VTEST, ModelError, fit_parameters, includes, simulate
 
 PULSES = 64
@@ -83,10 +82,7 @@ def build_sequencer(folder, pulses):
 
 def main():
     try:
-        folder, header, netlist, supply = (os.environ.get(name) for name in
-                                           ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"))
-        if not (folder and header and netlist and supply):
-            raise ModelError("SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set (run under signoff)")
+        folder, header, netlist, supply = spice.run_environment("SIGNOFF_VDD")
         electrons = enc_of_noise_bench(folder, header, netlist)
         parameters = fit_parameters(folder, header, netlist)
         timing = schedule.Timing(pulses=PULSES)
@@ -94,7 +90,7 @@ def main():
         failures, steps = cosim.run(folder, header, parameters, float(supply), timing, vvp,
                                     extra=noise_lines(electrons, timing, 7 * PULSES))
         spread = widths(steps, parameters["cunit"] * VTEST)
-    except (ModelError, enc.EncError, OSError) as error:
+    except (ModelError, enc.EncError, spice.SpiceError, OSError) as error:
         print(f"histogram: no figure, {error}", file=sys.stderr)
         return 1
     pooled = math.sqrt(sum(value ** 2 for value in spread.values()) / len(spread))

@@ -1,19 +1,18 @@
 """Behavioural model of kahu_csa: parameters from block runs, and its charge gain against the transistors."""
 
 import math
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from kahu import spice
+
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "kahu_csa.osdi"
 MODULE = "kahu_csa_model"
 SIMULATION_TIMEOUT = 1800
-SIMULATION_ERROR = re.compile(r"^\s*error|simulation\(s\) aborted|timestep too small", re.IGNORECASE)
 
 # Bench conditions shared with the pulse bench
 CHARGE = 30e-15
@@ -456,21 +455,10 @@ def simulate(deck, name, text, timeout=SIMULATION_TIMEOUT):
     """Write and run one deck in the folder, and refuse a run with any error."""
     path = Path(deck) / name
     path.write_text(text)
-    log = path.with_suffix(".log")
     try:
-        with open(log, "w") as output:
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=output,
-                                  stderr=subprocess.STDOUT, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise ModelError(f"{name}: ngspice ran for more than {timeout} s") from None
-    except OSError as error:
-        raise ModelError(f"{name}: ngspice cannot be started, {error}") from None
-    output = log.read_text(errors="replace")
-    errors = [line.strip() for line in output.splitlines() if SIMULATION_ERROR.search(line)]
-    if done.returncode != 0 or errors:
-        first = f", first error {errors[0][:120]!r}" if errors else ""
-        raise ModelError(f"{name}: ngspice failed with exit {done.returncode}{first}")
-    return output
+        return spice.batch(path, path.with_suffix(".log"), timeout)
+    except spice.SpiceError as error:
+        raise ModelError(f"{name}: {error}") from None
 
 
 def trim_code(log):
@@ -584,12 +572,9 @@ def measure(folder, header, netlist):
 
 def main():
     try:
-        folder, header, netlist = (os.environ.get(name) for name in
-                                   ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-        if not (folder and header and netlist):
-            raise ModelError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run under signoff)")
+        folder, header, netlist = spice.run_environment()
         error, _, lines = measure(folder, header, netlist)
-    except (ModelError, OSError) as error:
+    except (ModelError, spice.SpiceError, OSError) as error:
         print(f"model: no figure, {error}", file=sys.stderr)
         return 1
     for line in lines:

@@ -87,11 +87,12 @@ def reset_test(folder, rtl=RTL):
 
 def self_check(folder):
     """Failures of the d_cosim run at the product defaults around the model, fitted at this run's corner."""
-    from kahu import cosim, model
+    from kahu import cosim, model, spice
 
-    header, netlist, supply = (os.environ.get(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"))
-    if not (header and netlist and supply):
-        raise SequencerError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set (run under signoff)")
+    try:
+        _, header, netlist, supply = spice.run_environment("SIGNOFF_VDD")
+    except spice.SpiceError as error:
+        raise SequencerError(str(error)) from None
     try:
         parameters = model.fit_parameters(folder, header, netlist)
         failures, steps = cosim.run(folder, header, parameters, float(supply))
