@@ -1,7 +1,6 @@
 """Limits met in the field, on the transistors: leakage, pulse rate and overload."""
 
 import json
-import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
