@@ -71,6 +71,8 @@ abridge_record [{recorded_digital}] [{recorded}] logic_level
 * runs of a few hundred pulses, so the run integrates with Gear.
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 option method=gear
 tran 10n {stop:g}
 wrdata sequencer.txt v(out) {recorded_vectors}
@@ -155,6 +157,7 @@ def run(folder, header, parameters, supply, timing=schedule.Timing(), vvp=None, 
     trouble = [line.strip() for line in log.splitlines() if any(text in line for text in COSIM_TROUBLE)]
     if trouble:
         raise ModelError(f"the sequencer did not load in d_cosim: {trouble[0]}")
-    columns, time = read_table(Path(folder) / "sequencer.txt", 1 + len(RECORDED))
-    out, *recorded = columns
-    return judge(time, out, dict(zip(RECORDED, recorded)), parameters, supply, timing)
+    names = [f"v(seen_{name})" for name in RECORDED]
+    time, vectors = read_table(Path(folder) / "sequencer.txt", ["v(out)"] + names, repeated_scale=True)
+    levels = {name: vectors[f"v(seen_{name})"] for name in RECORDED}
+    return judge(time, vectors["v(out)"], levels, parameters, supply, timing)

@@ -35,6 +35,8 @@ ILEAK in vref 0
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 dc ileak 0 1.05n 0.005n
 let shift = v(out) - v(vref)
 wrdata baseline.txt shift
@@ -52,6 +54,8 @@ ISENSOR in vref pulse(0 3u 3u 1n 1n 9n 1)
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 tran 1n 6u
 linearize v(out)
 wrdata pulse.txt v(out)
@@ -68,6 +72,8 @@ ISENSOR in vref pulse(0 {current:g} 5u 1n 1n 9n {period:g})
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 tran 10n {stop:g} 0 20n
 wrdata train.txt v(out)
 .endc
@@ -83,6 +89,8 @@ ISENSOR in vref pulse(0 {current:g} 5u 1n 1n 9n 1)
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 tran 10n {stop:g} 0 50n
 wrdata overload.txt v(out)
 .endc
@@ -156,14 +164,15 @@ def recovery_time(time, out, start=5e-6, within=RECOVERED):
 def run_leakage(folder, header, netlist):
     circuit = includes(header, netlist, *CIRCUIT)
     simulate(folder, "baseline.sp", BASELINE_DECK.format(includes=circuit))
-    (shift,), sweep = read_table(Path(folder) / "baseline.txt", 1)
+    sweep, vectors = read_table(Path(folder) / "baseline.txt", ["shift"], scale=None)
+    shift = vectors["shift"]
 
     def one(leak):
         run = Path(folder) / f"leak_{leak * 1e12:.0f}pA"
         run.mkdir(exist_ok=True)
         simulate(run, "pulse.sp", PULSE_DECK.format(includes=circuit, leak=leak))
-        (out,), time = read_table(run / "pulse.txt", 1)
-        return gain_at(time, out)
+        time, vectors = read_table(run / "pulse.txt", ["v(out)"])
+        return gain_at(time, vectors["v(out)"])
 
     with ThreadPoolExecutor(WORKERS) as pool:
         gains = list(pool.map(one, LEAKAGES))
@@ -182,7 +191,8 @@ def run_rate(folder, header, netlist):
         stop = 5e-6 + RATE_PULSES * period + 2e-6
         simulate(run, "train.sp", TRAIN_DECK.format(includes=circuit, count=RATE_PULSES, charge=RATE_CHARGE,
                                                     current=RATE_CHARGE / 10e-9, period=period, stop=stop))
-        (out,), time = read_table(run / "train.txt", 1)
+        time, vectors = read_table(run / "train.txt", ["v(out)"])
+        out = vectors["v(out)"]
         return train_heights(time, out, period, RATE_PULSES), float(np.max(out))
 
     with ThreadPoolExecutor(WORKERS) as pool:
@@ -200,7 +210,8 @@ def run_overload(folder, header, netlist):
         stop = 5e-6 + 1.5 * charge / 1e-9 + 50e-6
         simulate(run, "overload.sp", OVERLOAD_DECK.format(includes=circuit, charge=charge,
                                                           current=charge / 10e-9, stop=stop))
-        (out,), time = read_table(run / "overload.txt", 1)
+        time, vectors = read_table(run / "overload.txt", ["v(out)"])
+        out = vectors["v(out)"]
         return recovery_time(time, out), float(np.max(out))
 
     with ThreadPoolExecutor(WORKERS) as pool:

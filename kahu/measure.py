@@ -16,12 +16,14 @@ class MeasureError(ValueError):
 
 # wrdata tables
 
-def read_table(path, names, scale="time", complex_vectors=False, least_rows=2):
+def read_table(path, names, scale="time", complex_vectors=False, least_rows=2, repeated_scale=False):
     """Scale and {name: vector} from `wrdata FILE NAMES`, written with wr_singlescale and wr_vecnames set.
 
     A complex vector fills two columns under its name, real and imaginary. The
     scale's name is checked unless scale is None, as for an operating point,
-    whose scale is the plot's first node.
+    whose scale is the plot's first node. A run with event-driven parts
+    (XSPICE bridges, d_cosim) writes some time points twice, which
+    repeated_scale accepts; the scale must never go back.
     """
     path = Path(path)
     if not path.is_file():
@@ -56,7 +58,8 @@ def read_table(path, names, scale="time", complex_vectors=False, least_rows=2):
         raise MeasureError(f"{path.name} holds a value out of floating-point range")
 
     axis = table[:, 0]
-    if len(axis) > 1 and np.any(np.diff(axis) <= 0):
+    steps = np.diff(axis)
+    if len(axis) > 1 and (np.any(steps < 0) if repeated_scale else np.any(steps <= 0)):
         raise MeasureError(f"{path.name} has a {header[0]} column that is not increasing")
     vectors = {}
     for index, name in enumerate(names):

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from kahu import spice
+from kahu.measure import MeasureError, read_table as read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "kahu_csa.osdi"
@@ -218,25 +219,12 @@ def gain_error(model, transistors):
 
 # Tables that the decks write
 
-def read_table(path, columns):
-    """Columns of a wrdata table, which repeats the scale before each vector."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path.name} was not written")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        try:
-            rows.append([float(field) for field in line.split()])
-        except ValueError:
-            raise ModelError(f"{path.name} line {number} is not numeric") from None
-    if not rows:
-        raise ModelError(f"{path.name} is empty")
-    if any(len(row) != 2 * columns for row in rows):
-        raise ModelError(f"{path.name} does not hold {columns} vectors")
-    table = np.array(rows)
-    return [table[:, 2 * index + 1] for index in range(columns)], table[:, 0]
+def read_table(path, names, scale="time", complex_vectors=False, repeated_scale=False):
+    """Scale and {name: vector} of a table that a deck wrote with wrdata, read as the benches' own are."""
+    try:
+        return read_wrdata(path, names, scale=scale, complex_vectors=complex_vectors, repeated_scale=repeated_scale)
+    except MeasureError as error:
+        raise ModelError(str(error)) from None
 
 
 # Decks
@@ -270,6 +258,8 @@ VOUT out in 0
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 dc vout -0.3 0.3 2.5m
 let current = -i(vout)
 wrdata law.txt current
@@ -296,6 +286,8 @@ VTRIM2 trim2 0 0
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 op
 let supply = v(vdd)
 set supply = $&supply
@@ -333,6 +325,8 @@ VINJ2 inj2 0 pwl(0 0 6u 0 6.001u {{vdd}})
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 tran 1n 8u
 let flow = -i(vin)
 wrdata inject.txt flow
@@ -356,10 +350,12 @@ CDRIVE drive in 1
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 ac dec 20 1 1e9
 let gain = v(follow)/v(in)
 let admittance = -i(vdrive)/v(in)
-wrdata loop.txt real(gain) imag(gain) real(admittance) imag(admittance)
+wrdata loop.txt gain admittance
 .endc
 .end
 """
@@ -373,6 +369,8 @@ ISENSOR in vref pulse(0 {{charge/10n}} 3u 1n 1n 9n 1)
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 op
 let supply = v(vdd)
 set supply = $&supply
@@ -472,8 +470,8 @@ def trim_code(log):
 
 def run_law(folder, header, netlist):
     simulate(folder, "law.sp", LAW_DECK.format(includes=includes(header, netlist)))
-    (current,), volts = read_table(Path(folder) / "law.txt", 1)
-    return fit_law(volts, current)
+    volts, vectors = read_table(Path(folder) / "law.txt", ["current"], scale=None)
+    return fit_law(volts, vectors["current"])
 
 
 CAPACITANCE_LINE = re.compile(r"^code (\d): capacitance (\S+) F$", re.MULTILINE)
@@ -510,20 +508,21 @@ def group_charges(time, flow, edges=(2e-6, 4e-6, 6e-6), settle=1.5e-6):
 
 def run_unit(folder, header, netlist):
     simulate(folder, "inject.sp", INJECT_DECK.format(includes=includes(header, netlist), vtest=VTEST))
-    (flow,), time = read_table(Path(folder) / "inject.txt", 1)
-    return fit_unit(group_charges(time, flow))
+    time, vectors = read_table(Path(folder) / "inject.txt", ["flow"])
+    return fit_unit(group_charges(time, vectors["flow"]))
 
 
 def run_loop(folder, header, netlist, capacitance):
     deck = LOOP_DECK.format(includes=includes(header, netlist, "circuits/kahu_csa.spice",
                                               "benches/kahu_env.spice", "benches/kahu_pins.spice"))
     simulate(folder, "loop.sp", deck)
-    (gain_real, gain_imag, admittance_real, admittance_imag), frequency = read_table(Path(folder) / "loop.txt", 4)
-    gain = gain_real + 1j * gain_imag
+    frequency, vectors = read_table(Path(folder) / "loop.txt", ["gain", "admittance"], scale="frequency",
+                                    complex_vectors=True)
+    gain, admittance = vectors["gain"], vectors["admittance"]
 
     # IN's capacitance at 100 kHz, with Cf at code 4 (the pins' code) in it
     index = int(np.argmin(np.abs(frequency - 1e5)))
-    total = float(admittance_imag[index] / (2 * math.pi * frequency[index]))
+    total = float(admittance[index].imag / (2 * math.pi * frequency[index]))
     code4 = capacitance["cmain"] + capacitance["ctrim2"]
     return fit_loop(frequency, gain, total, code4)
 
@@ -553,8 +552,8 @@ def describe(parameters):
 
 def pulse_gain(folder, name, text):
     log = simulate(folder, name, text)
-    (out,), time = read_table(Path(folder) / "pulse.txt", 1)
-    return charge_gain(time, out), trim_code(log)
+    time, vectors = read_table(Path(folder) / "pulse.txt", ["v(out)"])
+    return charge_gain(time, vectors["v(out)"]), trim_code(log)
 
 
 def measure(folder, header, netlist):

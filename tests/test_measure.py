@@ -120,6 +120,18 @@ def test_garbled_line_is_refused(tmp_path, line, message):
         measure.read_table(tmp_path / "t.txt", ["v(out)"])
 
 
+def test_repeated_time_point_only_where_asked(tmp_path):
+    time = np.array([0.0, 1e-9, 1e-9, 2e-9])
+    write_table(tmp_path / "t.txt", "time", time, {"v(out)": np.array([0.0, 1.0, 2.0, 3.0])})
+    with pytest.raises(MeasureError, match="not increasing"):
+        measure.read_table(tmp_path / "t.txt", ["v(out)"])
+    read, vectors = measure.read_table(tmp_path / "t.txt", ["v(out)"], repeated_scale=True)
+    assert list(read) == list(time) and list(vectors["v(out)"]) == [0.0, 1.0, 2.0, 3.0]
+    write_table(tmp_path / "t.txt", "time", time[::-1].copy(), {"v(out)": np.zeros(4)})
+    with pytest.raises(MeasureError, match="not increasing"):
+        measure.read_table(tmp_path / "t.txt", ["v(out)"], repeated_scale=True)
+
+
 # Reads
 
 def test_mean_of_a_ramp_is_its_middle():

@@ -216,19 +216,19 @@ def test_gain_error_either_way():
 
 def test_table_read(tmp_path):
     table = tmp_path / "t.txt"
-    table.write_text(" 1.0 2.0 1.0 3.0\n 2.0 4.0 2.0 5.0\n")
-    (first, second), scale = model.read_table(table, 2)
-    assert list(scale) == [1.0, 2.0] and list(first) == [2.0, 4.0] and list(second) == [3.0, 5.0]
+    table.write_text(" time v(out) flow\n 1.0 2.0 3.0\n 2.0 4.0 5.0\n")
+    time, vectors = model.read_table(table, ["v(out)", "flow"])
+    assert list(time) == [1.0, 2.0] and list(vectors["v(out)"]) == [2.0, 4.0] and list(vectors["flow"]) == [3.0, 5.0]
     with pytest.raises(ModelError):
-        model.read_table(table, 1)
-    table.write_text(" 1.0 2.0\n 2.0 x\n")
+        model.read_table(table, ["flow", "v(out)"])
+    table.write_text(" time flow\n 1.0 2.0\n 2.0 x\n")
     with pytest.raises(ModelError):
-        model.read_table(table, 1)
+        model.read_table(table, ["flow"])
     table.write_text("")
     with pytest.raises(ModelError):
-        model.read_table(table, 1)
+        model.read_table(table, ["flow"])
     with pytest.raises(ModelError):
-        model.read_table(tmp_path / "missing.txt", 1)
+        model.read_table(tmp_path / "missing.txt", ["flow"])
 
 
 def test_model_card_needs_every_parameter():
