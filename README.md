@@ -57,7 +57,7 @@ Every binding row is met at all six corners, and the two stretch rows are missed
 
 The planted faults are caught: the Miller capacitor taken from OUT fails `phase_margin`, the replica drawn and netlisted with one leg fails `feedback_isat` of kahu_feedback (and moves the model's Isat tenfold, see the datasheet), the input pair's well tap drawn to VDD fails `lvs` of kahu_stage1, and the sequencer skipping the last pulse of each code fails `sequencer_bench`.
 
-These figures come from one run of `.ci/run` in a clean clone with an empty HOME, on commit 3a183ff of 24 December 2026, the last commit that reaches code. It exited 0, pytest passed 508 tests, and every configuration printed SIGNOFF PASS. `signoff run` took 1268 s on 8 cores for all four configurations, of which the main configuration's rows took 769 s and its two faults 475 s. Benches run side by side, so a run's own time depends on the load. At typical, single runs took from 3 s (`supply`) and 9 s (`noise`) to 101 s (`startup`), 131 s (`linearity`) and 227 s (`whole`). CI prints each run's time after `signoff run` (`python3 -m kahu.bench_times`).
+These figures come from one run of `.ci/run` in a clean clone with an empty HOME, on commit 2fca0d7 of 24 December 2026, the last commit that reaches code. It exited 0, pytest passed 509 tests, and every configuration printed SIGNOFF PASS. `signoff run` took 1284 s on 8 cores for all four configurations, of which the main configuration's rows took 777 s and its two faults 480 s. Benches run side by side, so a run's own time depends on the load. At typical, single runs took from 3 s (`supply`) and 6 s (`noise`) to 113 s (`startup`), 138 s (`linearity`) and 247 s (`whole`). CI prints each run's time after `signoff run` (`python3 -m kahu.bench_times`).
 
 ## Commands
 
