@@ -25,16 +25,18 @@ VDD vdd 0 {vdd}
 .control
 set num_threads=1
 
-* drawn plate sides in um, as in circuits/kahu_cf.spice
-let side_main = 8.8
-let side_b0 = 2.09
-let side_b1 = 3.01
-let side_b2 = 4.32
+* drawn unit side in um and units a plate, as in circuits/kahu_cf.spice
+let side = 2.09
+let units_main = 16
+let units_b0 = 1
+let units_b1 = 2
+let units_b2 = 4
 
-let law_main = cap_per_area*(side_main + edge_growth)*(side_main + edge_growth)
-let law_b0 = cap_per_area*(side_b0 + edge_growth)*(side_b0 + edge_growth)
-let law_b1 = cap_per_area*(side_b1 + edge_growth)*(side_b1 + edge_growth)
-let law_b2 = cap_per_area*(side_b2 + edge_growth)*(side_b2 + edge_growth)
+let law_unit = cap_per_area*(side + edge_growth)*(side + edge_growth)
+let law_main = units_main*law_unit
+let law_b0 = units_b0*law_unit
+let law_b1 = units_b1*law_unit
+let law_b2 = units_b2*law_unit
 if law_main > 0 and law_b0 > 0 and law_b1 > 0 and law_b2 > 0
   echo "law: main $&law_main fF, trim $&law_b0 $&law_b1 $&law_b2 fF"
 else

@@ -171,16 +171,16 @@ def mim(cell, x, y, side, toward):
     """cap_mim_m3_1 of side x side: met3 bottom plate, capm top plate reached by via3 and met4.
 
     Magic counts met4 over the capm as coupling to the met3 plate below, which the capm shields in fact, so the top
-    plate is reached by one small via3 patch at the middle of the edge facing toward (-1 left, 1 right).
+    plate is reached by one via3 in the top corner on the side toward (-1 left, 1 right), where the least met4 lies
+    over the plate.
     """
     capm = rect(cell, CAPM, x, y, x + side, y + side)
     plate = rect(cell, MET3, *grow(capm, CAPM_IN_MET3))
-    size, space = CUTS[VIA3][:2]
-    reach = 2 * size + space
-    left = x + VIA3_IN_CAPM if toward < 0 else x + side - VIA3_IN_CAPM - reach
-    middle = y + side / 2
-    filled = cut_array(cell, VIA3, (left, middle - reach / 2, left + reach, middle + reach / 2), size, space)
-    top = rect(cell, MET4, *grow(filled, CUTS[VIA3][5]))
+    size = CUTS[VIA3][0]
+    left = x + VIA3_IN_CAPM if toward < 0 else x + side - VIA3_IN_CAPM - size
+    bottom = y + side - VIA3_IN_CAPM - size
+    via = rect(cell, VIA3, left, bottom, left + size, bottom + size)
+    top = rect(cell, MET4, *grow(via, CUTS[VIA3][5]))
     return capm, plate, top
 
 
@@ -278,35 +278,96 @@ def feedback():
 
 # kahu_cf
 
-MAIN_SIDE = 8.8
-TRIM_SIDES = [2.09, 3.01, 4.32]
+CF_UNIT = 2.09
+CF_NETS = {"M": "OUT", "0": "B0", "1": "B1", "2": "B2"}
+
+# units by row from the top, M for the main plate and 0 to 2 for the trim bits
+CF_ARRAY = [
+    "MMMM.",
+    "M2M2M",
+    "M101M",
+    "M2M2M",
+    ".MMMM",
+]
+
+# IN runs on met4 in three wide gaps, each unit's via3 facing its own line.
+# Magic couples a met4 line to met3 plates up to 8 um away, and at 2.2 um
+# each plate side it passes adds about 0.016 fF.
+IN_GAP = 5.0
+COLUMN_GAPS = [IN_GAP, MIM_SPACE, IN_GAP, MIM_SPACE]
+IN_SIDES = [1, -1, 1, -1, 1]
+IN_WIDTH = 0.3
+ROW_GAP = 1.9
+BAR_GAP = 3.0
+
+# Bottom plates reach met2 lines under their column through a via2 tab under
+# the plate. Magic grows via2 by 0.04, so the tab keeps 0.15 from the capm.
+TAB_TO_CAPM = 0.15
+LINE_WIDTH = 0.37
+BUS_WIDTH, BUS_PITCH, BUS_GAP = 0.5, 0.9, 1.5
+BUS_ORDER = ["OUT", "B2", "B1", "B0"]
 
 
 def feedback_capacitor():
     cell = gdstk.Cell("kahu_cf")
-    _, main_plate, main_top = mim(cell, 0.0, 0.0, MAIN_SIDE, 1)
+    lefts = [0.0]
+    for gap in COLUMN_GAPS:
+        lefts.append(lefts[-1] + CF_UNIT + gap)
+    lines = []
+    for column, toward in enumerate(IN_SIDES):
+        edge = lefts[column] + CF_UNIT if toward > 0 else lefts[column]
+        lines.append(snap(edge + toward * IN_GAP / 2))
 
-    # trim units in a column beside the main plate, largest at the bottom
-    column = MAIN_SIDE + MIM_SPACE
-    y = 0.0
-    tops = []
-    for bit, side in reversed(list(enumerate(TRIM_SIDES))):
-        _, plate, top = mim(cell, column, y, side, -1)
-        tops.append(top)
-        tab = rect(cell, MET3, plate[2], y + side / 2 - 0.4, plate[2] + 0.8, y + side / 2 + 0.4)
-        label(cell, f"B{bit}", MET3, tab[2] - 0.2, y + side / 2)
-        y += side + MIM_SPACE
+    # units, each with its own plates
+    pitch = CF_UNIT + ROW_GAP
+    stubs, tabs = [], []
+    for index, letters in enumerate(CF_ARRAY):
+        y = (len(CF_ARRAY) - 1 - index) * pitch
+        for column, letter in enumerate(letters):
+            if letter in CF_NETS:
+                _, _, top = mim(cell, lefts[column], y, CF_UNIT, IN_SIDES[column])
+                stubs.append((lines[column], top))
+                tabs.append((column, CF_NETS[letter], y - TAB_TO_CAPM))
 
-    # top plates joined on met4 through a spine in the gap
-    ends = [top[1] for top in tops + [main_top]] + [top[3] for top in tops + [main_top]]
-    spine = rect(cell, MET4, MAIN_SIDE + 0.45, min(ends), column - 0.45, max(ends))
-    rect(cell, MET4, main_top[2] - 0.1, main_top[1], spine[0] + 0.1, main_top[3])
-    for top in tops:
-        rect(cell, MET4, spine[2] - 0.1, top[1], top[0] + 0.1, top[3])
-    label(cell, "IN", MET4, (spine[0] + spine[2]) / 2, (spine[1] + spine[3]) / 2)
+    # met2 line positions, spread across each column
+    slots = {}
+    for column in range(len(lefts)):
+        nets = [net for net in BUS_ORDER if (column, net) in {(tab[0], tab[1]) for tab in tabs}]
+        for index, net in enumerate(nets):
+            slots[column, net] = snap(lefts[column] + CF_UNIT * (index + 0.5) / len(nets))
 
-    tab = rect(cell, MET3, MAIN_SIDE / 2 - 0.4, main_plate[1] - 0.8, MAIN_SIDE / 2 + 0.4, main_plate[1])
-    label(cell, "OUT", MET3, MAIN_SIDE / 2, tab[1] + 0.2)
+    # one met3 bus a net under the array
+    buses = {}
+    for index, net in enumerate(BUS_ORDER):
+        high = -BUS_GAP - index * BUS_PITCH
+        xs = [x for (_, name), x in slots.items() if name == net]
+        buses[net] = rect(cell, MET3, min(xs) - BUS_WIDTH, high - BUS_WIDTH, max(xs) + BUS_WIDTH, high)
+
+    # tabs, lines and their vias onto the buses
+    size = CUTS[VIA2][0]
+    reach = {}
+    for column, net, y in tabs:
+        x = slots[column, net]
+        via_stack(cell, (x - size / 2, y - size, x + size / 2, y), MET2, MET3)
+        reach[column, net] = max(reach.get((column, net), y), y)
+    for (column, net), high in reach.items():
+        x, bus = slots[column, net], buses[net]
+        middle = (bus[1] + bus[3]) / 2
+        via_stack(cell, (x - size / 2, middle - size / 2, x + size / 2, middle + size / 2), MET2, MET3)
+        rect(cell, MET2, x - LINE_WIDTH / 2, bus[1], x + LINE_WIDTH / 2, high)
+
+    # IN: stubs to the lines, and a bar above the array that joins them
+    bar_bottom = (len(CF_ARRAY) - 1) * pitch + CF_UNIT + BAR_GAP
+    for line, top in stubs:
+        rect(cell, MET4, min(line - IN_WIDTH / 2, top[0]), top[1], max(line + IN_WIDTH / 2, top[2]), top[3])
+    for line in sorted(set(lines)):
+        lowest = min(top[1] for own, top in stubs if own == line)
+        rect(cell, MET4, line - IN_WIDTH / 2, lowest, line + IN_WIDTH / 2, bar_bottom)
+    bar = rect(cell, MET4, min(lines) - IN_WIDTH / 2, bar_bottom, max(lines) + IN_WIDTH / 2, bar_bottom + IN_WIDTH)
+
+    label(cell, "IN", MET4, (bar[0] + bar[2]) / 2, (bar[1] + bar[3]) / 2)
+    for net, bus in buses.items():
+        label(cell, net, MET3, (bus[0] + bus[2]) / 2, (bus[1] + bus[3]) / 2)
     write(cell)
 
 

@@ -18,19 +18,23 @@ NOMINAL = (2e-15, 1.5e-7)
 HIGH = (2.23e-15, 2.45e-7)
 
 
-def deck_sides():
+def deck_geometry():
+    """The deck's unit side in um and its units a plate."""
     text = DECK.read_text()
-    return {plate: float(re.search(rf"^let side_{plate} = (\S+)", text, re.M)[1]) for plate in PLATES}
+    side = float(re.search(r"^let side = (\S+)", text, re.M)[1])
+    units = {plate: int(re.search(rf"^let units_{plate} = (\S+)", text, re.M)[1]) for plate in PLATES}
+    return side, units
 
 
-def law(sides, corner=NOMINAL):
-    """Each plate's capacitance in F by the kit's law, sides in um."""
+def law(corner=NOMINAL):
+    """Each plate's capacitance in F by the kit's law."""
+    side, units = deck_geometry()
     area, growth = corner[0], corner[1] * 1e6
-    return {plate: area * (side + growth) ** 2 for plate, side in sides.items()}
+    return {plate: count * area * (side + growth) ** 2 for plate, count in units.items()}
 
 
 def worst_error(plates, corner=NOMINAL):
-    expected = law(deck_sides(), corner)
+    expected = law(corner)
     errors = []
     for code in range(8):
         used = ["main"] + [f"b{bit}" for bit in range(3) if code >> bit & 1]
@@ -59,17 +63,20 @@ def measured(tmp_path, plates, corner=NOMINAL):
 
 
 def scaled(factors, corner=NOMINAL):
-    exact = law(deck_sides(), corner)
+    exact = law(corner)
     return {plate: value * factors.get(plate, 1.0) for plate, value in exact.items()}
 
 
-def test_sides_follow_schematic():
-    text = SCHEMATIC.read_text()
-    names = {"main": "XMAIN", "b0": "XTRIM0", "b1": "XTRIM1", "b2": "XTRIM2"}
-    for plate, side in deck_sides().items():
-        line = re.search(rf"^{names[plate]} .*", text, re.M)[0]
-        assert float(re.search(r"\bw=(\S+)", line)[1]) == side
-        assert float(re.search(r"\bl=(\S+)", line)[1]) == side
+def test_units_follow_schematic():
+    side, units = deck_geometry()
+    assert units == {"main": 16, "b0": 1, "b1": 2, "b2": 4}
+    nets = {"main": "OUT", "b0": "B0", "b1": "B1", "b2": "B2"}
+    instances = re.findall(r"^X\w+ IN (\w+) sky130_fd_pr__cap_mim_m3_1 (.*)$", SCHEMATIC.read_text(), re.M)
+    assert len(instances) == sum(units.values())
+    for plate, count in units.items():
+        assert sum(net == nets[plate] for net, _ in instances) == count
+    for _, size in instances:
+        assert size.split() == [f"w={side}", f"l={side}"]
 
 
 @pytest.mark.parametrize("corner", [NOMINAL, HIGH])
