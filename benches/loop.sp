@@ -49,8 +49,8 @@ tran 1n 4.5u
 meas tran base4 avg v(out) from=2.8u to=2.99u
 meas tran peak4 max v(out) from=3u to=4.5u
 let cf4 = 30e-15/(peak4 - base4)
-* The real trim step is 8.2 fF at cap low and 12.2 fF at cap high, so the
-* nominal 10 fF is scaled by the measured code-4 capacitance.
+* Code 4 is 20 units, and a trim step is one unit (8.2 fF at cap low and
+* 12.2 fF at cap high), so the nominal 10 fF scales with the measured cf4.
 let trim_step = 10e-15*cf4/200e-15
 let code = floor(4 + (200e-15 - cf4)/trim_step + 0.5)
 if code < 0
