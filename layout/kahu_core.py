@@ -291,8 +291,8 @@ CF_ARRAY = [
 ]
 
 # IN runs on met4 in three wide gaps, each unit's via3 facing its own line.
-# Magic couples a met4 line to met3 plates up to 8 um away, and at 2.2 um
-# each plate side it passes adds about 0.016 fF.
+# The gaps are wide because Magic couples a met4 line to met3 plates up to
+# 8 um away, and every fF between IN and a bottom plate counts in cf_error.
 IN_GAP = 5.0
 COLUMN_GAPS = [IN_GAP, MIM_SPACE, IN_GAP, MIM_SPACE]
 IN_SIDES = [1, -1, 1, -1, 1]
@@ -313,10 +313,10 @@ def feedback_capacitor():
     lefts = [0.0]
     for gap in COLUMN_GAPS:
         lefts.append(lefts[-1] + CF_UNIT + gap)
-    lines = []
+    in_lines = []
     for column, toward in enumerate(IN_SIDES):
         edge = lefts[column] + CF_UNIT if toward > 0 else lefts[column]
-        lines.append(snap(edge + toward * IN_GAP / 2))
+        in_lines.append(snap(edge + toward * IN_GAP / 2))
 
     # units, each with its own plates
     pitch = CF_UNIT + ROW_GAP
@@ -326,13 +326,14 @@ def feedback_capacitor():
         for column, letter in enumerate(letters):
             if letter in CF_NETS:
                 _, _, top = mim(cell, lefts[column], y, CF_UNIT, IN_SIDES[column])
-                stubs.append((lines[column], top))
+                stubs.append((in_lines[column], top))
                 tabs.append((column, CF_NETS[letter], y - TAB_TO_CAPM))
 
     # met2 line positions, spread across each column
+    present = {(column, net) for column, net, _ in tabs}
     slots = {}
     for column in range(len(lefts)):
-        nets = [net for net in BUS_ORDER if (column, net) in {(tab[0], tab[1]) for tab in tabs}]
+        nets = [net for net in BUS_ORDER if (column, net) in present]
         for index, net in enumerate(nets):
             slots[column, net] = snap(lefts[column] + CF_UNIT * (index + 0.5) / len(nets))
 
@@ -343,7 +344,7 @@ def feedback_capacitor():
         xs = [x for (_, name), x in slots.items() if name == net]
         buses[net] = rect(cell, MET3, min(xs) - BUS_WIDTH, high - BUS_WIDTH, max(xs) + BUS_WIDTH, high)
 
-    # tabs, lines and their vias onto the buses
+    # tabs, met2 lines and their vias onto the buses
     size = CUTS[VIA2][0]
     reach = {}
     for column, net, y in tabs:
@@ -360,10 +361,11 @@ def feedback_capacitor():
     bar_bottom = (len(CF_ARRAY) - 1) * pitch + CF_UNIT + BAR_GAP
     for line, top in stubs:
         rect(cell, MET4, min(line - IN_WIDTH / 2, top[0]), top[1], max(line + IN_WIDTH / 2, top[2]), top[3])
-    for line in sorted(set(lines)):
+    for line in sorted(set(in_lines)):
         lowest = min(top[1] for own, top in stubs if own == line)
         rect(cell, MET4, line - IN_WIDTH / 2, lowest, line + IN_WIDTH / 2, bar_bottom)
-    bar = rect(cell, MET4, min(lines) - IN_WIDTH / 2, bar_bottom, max(lines) + IN_WIDTH / 2, bar_bottom + IN_WIDTH)
+    bar = rect(cell, MET4, min(in_lines) - IN_WIDTH / 2, bar_bottom, max(in_lines) + IN_WIDTH / 2,
+               bar_bottom + IN_WIDTH)
 
     label(cell, "IN", MET4, (bar[0] + bar[2]) / 2, (bar[1] + bar[3]) / 2)
     for net, bus in buses.items():

@@ -6,7 +6,7 @@ kahu-charge is a low-noise charge-sensitive amplifier for a mixed-signal microco
  VTEST TEST_EN INJ[2:0]              TRIM[2:0]  RST
    |      |      |                       |       |
  +-------------------+     +--------------------------------+
- | kahu_inject       |     | kahu_cf  160 fF + 10/20/40 fF  |
+ | kahu_inject       |     | kahu_cf  16 + 1/2/4 MIM units  |
  | 7 x 10 fF MIM     |     | kahu_cfswitch  trim plates to  |
  | plate drivers     |     |   OUT or VREF, RST via 1 Mohm  |
  +---------+---------+     +--------------------------------+
@@ -21,7 +21,7 @@ kahu-charge is a low-noise charge-sensitive amplifier for a mixed-signal microco
  IBIAS, RST --[kahu_bias] mirrors, tracking cascode lines, filtered lines, 10 nA replica feed
 ```
 
-The sensor pulls charge out of IN, stage 2 inverts and the follower does not, so OUT steps up by Q/Cf. Cf is a 160 fF MIM plate plus three trim units, and the tester picks the TRIM code nearest to 5 mV/fC (code 4 at typical, 200 fF). The input pair sits in its own n-well on its tail, so VDD ripple does not reach IN. While RST is high, IN is tied to OUT, the bias filters are bypassed, and the replica gets an extra current until its gate is within about 60 mV of its working level, so the amplifier is biased by the end of the power-on reset and a short reset during a test leaves OUT where it was.
+The sensor pulls charge out of IN, stage 2 inverts and the follower does not, so OUT steps up by Q/Cf. Cf is built from the 10 fF injection unit, 16 units for the main plate and 1, 2 and 4 for the trim bits, and the tester picks the TRIM code nearest to 5 mV/fC (code 4 at typical, 20 units). An injected code n therefore steps OUT by n × VTEST/(16 + TRIM) at every cap corner. The input pair sits in its own n-well on its tail, so VDD ripple does not reach IN. While RST is high, IN is tied to OUT, the bias filters are bypassed, and the replica gets an extra current until its gate is within about 60 mV of its working level, so the amplifier is biased by the end of the power-on reset and a short reset during a test leaves OUT where it was.
 
 In test mode the sequencer (`rtl/kahu_seq.sv`) holds RST through `amp_reset` for 4 µs as it enters and as it leaves, steps the injection codes 1 to 7 and strobes `sample` before and after each plate edge. A Verilog-A model (`model/kahu_csa.va`) takes its parameters from block runs at each corner and carries the sequencer's own bench and a many-pulse histogram.
 

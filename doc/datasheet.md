@@ -18,7 +18,7 @@ Every figure below names the run that made it and the netlist it came from. The 
  VTEST TEST_EN INJ[2:0]              TRIM[2:0]  RST
    |      |      |                       |       |
  +-------------------+     +--------------------------------+
- | kahu_inject       |     | kahu_cf  160 fF + 10/20/40 fF  |
+ | kahu_inject       |     | kahu_cf  16 + 1/2/4 MIM units  |
  | 7 x 10 fF MIM     |     | kahu_cfswitch  trim plates to  |
  | plate drivers     |     |   OUT or VREF, RST via 1 Mohm  |
  +---------+---------+     +--------------------------------+
@@ -161,7 +161,7 @@ Up to about 200 fC the output ramps down at Isat/Cf as the law predicts. Larger 
 
 ## Test mode
 
-The tester starts the sequencer, which puts the amplifier in test mode and steps the injection codes 1 to 7, `PULSES` pulses a code. For each pulse `sample` is raised one clock before the plate edge (baseline read) and `PEAK` clocks after it (peak read), and the tester takes the difference of the two ATB reads. The step is code × C_unit × VTEST / Cf, and Mf's droop before the peak read is the same as for a sensor pulse of the same charge. Entering test mode raises every plate to VTEST, which puts 60 fC on IN at once, and leaving it drops them all, so `amp_reset` holds RST for `CLEAR` ticks at entry and again at exit, and `done` rises one clock after the exit release.
+The tester starts the sequencer, which puts the amplifier in test mode and steps the injection codes 1 to 7, `PULSES` pulses a code. For each pulse `sample` is raised one clock before the plate edge (baseline read) and `PEAK` clocks after it (peak read), and the tester takes the difference of the two ATB reads. The step is code × C_unit × VTEST / Cf, and Mf's droop before the peak read is the same as for a sensor pulse of the same charge. Cf is built from the same unit, so the step is code × VTEST/(16 + TRIM) whatever the cap corner (42.5 mV a code at TRIM = 4), and the tester can check each code against that without knowing C_unit. The `inject` bench prints the worst deviation from it as `step_error_pct`. Entering test mode raises every plate to VTEST, which puts 60 fC on IN at once, and leaving it drops them all, so `amp_reset` holds RST for `CLEAR` ticks at entry and again at exit, and `done` rises one clock after the exit release.
 
 | Parameter | Default | Meaning |
 |---|---|---|
@@ -222,4 +222,4 @@ The model is good for charge gain, rise and droop. Its Mf law comes from the for
 
 ![kahu_stage1, kahu_feedback and kahu_cf](layout.png)
 
-kahu_stage1 (21,023 µm²), kahu_feedback (650 µm²) and kahu_cf (212 µm²) are drawn by `layout/kahu_core.py` and signed off on their own: DRC clean in KLayout and Magic, LVS matched, each cell's row met on its extracted netlist. The other blocks are schematics with estimated wire loads, and the top level is not drawn yet.
+kahu_stage1 (21,023 µm²), kahu_feedback (650 µm²) and kahu_cf (684 µm²) are drawn by `layout/kahu_core.py` and signed off on their own: DRC clean in KLayout and Magic, LVS matched, each cell's row met on its extracted netlist. The other blocks are schematics with estimated wire loads, and the top level is not drawn yet.

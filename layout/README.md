@@ -16,7 +16,30 @@ LVS compares the series units one by one. The extracted netlist has 44 devices p
 
 ## kahu_cf
 
-The main plate (8.8 µm) sits beside a column of the three trim units (4.32, 3.01 and 2.09 µm), 1.5 µm apart so that plates on different bottom nets clear the met3 rules. Each top plate is reached by a single 2 × 2 via3 patch at the edge facing the met4 spine between the plates. Magic counts met4 over a capm as coupling to the met3 plate underneath, which the capm actually shields, so met4 covering the whole plate would add about 7 fF from IN to OUT in the extracted netlist (4 % of the main plate). With the small patches the extracted IN-to-OUT wiring is about 0.6 fF.
+Cf is 23 copies of the 2.09 µm injection unit of kahu_inject, each its own cap_mim_m3_1, on a 5 × 5 grid with two opposite corners left empty. The grid is point-symmetric about the centre unit, so the main plate and each trim bit have their centroid there. In the picture below (top row first) M is a main-plate unit on OUT and 0, 1 and 2 are the units of B0, B1 and B2.
+
+```
+M M M M .
+M 2 M 2 M
+M 1 0 1 M
+M 2 M 2 M
+. M M M M
+```
+
+The trim units sit inside a ring of main units. We drew no dummy units. The kit's law has no term for a unit's neighbours, so dummies would change nothing that a simulation or `cf_error` sees, and the cell has no net of its own to tie them to. A dummy on IN or OUT would only add wiring that `cf_error` counts.
+
+Units on different bottom nets are 1.5 µm apart (capm to capm), and rows are 1.9 µm apart to make room for the via2 tabs below each plate, which Magic wants 1.34 µm from the next capm. Every top plate is reached by one via3 in a top corner, on the side facing its IN line. IN runs on met4 in three gaps of 5 µm, one between columns 1 and 2, one between columns 3 and 4 and one east of column 5, and a bar above the array joins them. Nothing is routed over IN, and IN crosses no other net. Each bottom plate drops through its tab onto a met2 line of its own net under its column. The lines run down to four met3 buses under the array (OUT, B2, B1 and B0 from the top), and the bottom nets' labels sit on the buses. Under the plates the met2 lines are shielded from IN by the met3 plates.
+
+Magic counts met4 over a capm as coupling to the met3 plate underneath, which the capm actually shields. Each unit's via3 and stub therefore add about 0.085 fF to its bottom net, about 1 % of the unit at cap low and the floor of `cf_error`. A met4 line adds about 0.05 fF for every plate side that it passes at 0.9 µm and 0.016 fF at 2.2 µm, which is why the IN gaps are 5 µm wide. We read the wiring off the extracted netlist of `signoff run signoff/kahu_cf.toml --out build/cf_signoff`, as the `Cw` capacitors between IN and each bottom net beside the 23 extracted MIM devices:
+
+| Between | Wiring (fF) |
+|---|---|
+| IN and OUT | 1.88 |
+| IN and B0 | 0.13 |
+| IN and B1 | 0.23 |
+| IN and B2 | 0.45 |
+
+At cap low the 1.88 fF is 1.44 % of the 16 main units (131.0 fF), and that run's `cf_error` is 1.45 % at fast_cold and fast_hot and 0.97 % at the cap-high corners. The cell is 26.24 × 26.05 µm (684 µm²).
 
 ## kahu_stage1
 
@@ -51,7 +74,7 @@ The helpers are meant to be reused:
 | `tap_strip` | a straight tap with licons and li that joins a ring at its ends |
 | `via_stack` | cut arrays from one metal to another, with each metal's enclosure |
 | `poly_contact` | a poly pad with one licon, its npc and li |
-| `mim` | a cap_mim_m3_1 plate with its met3 bottom plate and a via3 patch to met4 |
+| `mim` | a cap_mim_m3_1 plate with its met3 bottom plate and one via3 to met4 in a top corner |
 | `label` | a port's text on a metal layer |
 
 Leaving out npc around a poly licon keeps DRC clean but opens the contact in LVS, so always use `poly_contact` for gates.
