@@ -25,7 +25,7 @@ The plan was reviewed before any design work, and the first transistor cut was t
    * - 3
      - One MIM spread used for every plate size, while the kit's Ca(w+dw)(l+dw) spreads a 10 fF unit by -18.4 % and +21.2 %.
      - serious
-     - C_unit(corner) from the kit's expression at the drawn 2.09 um unit; trim covering both cap corners (main plate 160 fF since finding 21).
+     - C_unit(corner) from the kit's expression at the drawn 2.09 um unit; trim covering both cap corners (since finding 21 Cf is built from the same unit).
      - ``inject`` and ``whole`` at every corner; ``pulse`` prints the chosen trim code
    * - 4
      - Mf's droop before the peak depends on amplitude, so one 30 fC reference reads code 1 about 2 % low.
@@ -115,8 +115,8 @@ The plan was reviewed before any design work, and the first transistor cut was t
    * - 21
      - Both cap-high corners choose trim code 0 with nothing to spare.
      - minor
-     - Main plate 160 fF (8.8 um square), so that cap high lands at code 1.
-     - ``pulse`` prints ``trim_code`` at every corner
+     - Cf is built from the 2.09 um injection unit, 16 units for the main plate and 1, 2 and 4 for the trim bits, so code 4 is exactly 20 units. Cap high trims to code 0 and cap low to code 7, with room for about 25 fF of IN-to-OUT wiring before the gain row. On the extracted core ``pulse`` gives 5.07 mV/fC at slow_cold and 5.21 mV/fC at fast_hot (``signoff sim signoff/kahu.toml pulse --samples 0`` at each corner).
+     - ``pulse`` prints ``trim_code`` at every corner; ``cf_error``; ``inject`` prints ``step_error_pct``
    * - 22
      - Nothing states the limits on mean input current, leakage and overload recovery.
      - minor
