@@ -28,9 +28,9 @@ M 2 M 2 M
 
 The trim units sit inside a ring of main units. We drew no dummy units. The kit's law has no term for a unit's neighbours, so dummies would change nothing that a simulation or `cf_error` sees, and the cell has no net of its own to tie them to. A dummy on IN or OUT would only add wiring that `cf_error` counts.
 
-Units on different bottom nets are 1.5 µm apart (capm to capm), and rows are 1.9 µm apart to make room for the via2 tabs below each plate, which Magic wants 1.34 µm from the next capm. Every top plate is reached by one via3 in a top corner, on the side facing its IN line. IN runs on met4 in three gaps of 5 µm, one between columns 1 and 2, one between columns 3 and 4 and one east of column 5, and a bar above the array joins them. Nothing is routed over IN, and IN crosses no other net. Each bottom plate drops through its tab onto a met2 line of its own net under its column. The lines run down to four met3 buses under the array (OUT, B2, B1 and B0 from the top), and the bottom nets' labels sit on the buses. Under the plates the met2 lines are shielded from IN by the met3 plates.
+Units on different bottom nets are 1.5 µm apart (capm to capm), and rows are 1.9 µm apart to make room for the via2 tabs below each plate, which Magic wants 1.34 µm from the next capm. Every top plate is reached by one via3 in a top corner, on the side facing its IN line. IN runs on met4 in three gaps of 5 µm, one between columns 1 and 2, one between columns 3 and 4 and one east of column 5, and a bar above the array joins them. Nothing is routed over IN, and IN passes over no bottom-net wiring, only over the edge of each unit's own plate. Each bottom plate drops through its tab onto a met2 line of its own net under its column. The lines run down to four met3 buses under the array (OUT, B2, B1 and B0 from the top), and the bottom nets' labels sit on the buses. Under the plates the met2 lines are shielded from IN by the met3 plates.
 
-Magic counts met4 over a capm as coupling to the met3 plate underneath, which the capm actually shields. Each unit's via3 and stub therefore add about 0.085 fF to its bottom net, about 1 % of the unit at cap low and the floor of `cf_error`. A met4 line adds about 0.05 fF for every plate side that it passes at 0.9 µm and 0.016 fF at 2.2 µm, which is why the IN gaps are 5 µm wide. We read the wiring off the extracted netlist of `signoff run signoff/kahu_cf.toml --out build/cf_signoff`, as the `Cw` capacitors between IN and each bottom net beside the 23 extracted MIM devices:
+Magic counts met4 over a capm as coupling to the met3 plate underneath, which the capm actually shields. In Magic extractions of a lone unit and of a met4 line beside a lone plate, each unit's via3 and stub add about 0.085 fF to its bottom net (about 1 % of the unit at cap low, the floor of `cf_error`), and a met4 line adds about 0.05 fF for every plate side that it passes at 0.9 µm and 0.016 fF at 2.2 µm. That is why the IN gaps are 5 µm wide. We read the wiring off the extracted netlist of `signoff run signoff/kahu_cf.toml --out build/cf_signoff`, as the `Cw` capacitors between IN and each bottom net beside the 23 extracted MIM devices:
 
 | Between | Wiring (fF) |
 |---|---|
