@@ -17,6 +17,16 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+* Mf's own current. An extracted kahu_feedback numbers its devices, so a
+* script finds the ones on its IN port in this run's netlist.
+shell python3 $ROOT/benches/pulse_feedback.py feedback_port.cir cells.spice run.sp
+source feedback_port.cir
+if $?feedback_into = 0
+  echo "Error: the vectors of Mf's current are not known"
+  quit 1
+end
+save $feedback_into $feedback_out_of
+
 * loop polarity, OUT must settle on VREF
 op
 let offset = v(out) - v(vref)
@@ -58,6 +68,14 @@ echo "calibration: trim code $code"
 
 * measurement at the chosen code, read by pulse_post.py
 tran 1n 6.5u
+let mf_current = 0*time
+foreach vector $feedback_into
+  let mf_current = mf_current + $vector
+end
+foreach vector $feedback_out_of
+  let mf_current = mf_current - $vector
+end
+wrdata pulse_feedback.txt mf_current
 linearize v(out)
 wrdata pulse.txt v(out)
 echo "trim_code = $code"

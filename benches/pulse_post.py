@@ -1,4 +1,4 @@
-"""Gain, rise, overshoot and Isat from the waveform that pulse.sp writes."""
+"""Gain, rise, overshoot and Isat from the waveform and the current of Mf that pulse.sp writes."""
 
 import sys
 from pathlib import Path

@@ -9,6 +9,7 @@ from pathlib import Path
 from string import Template
 
 from kahu import spice
+from kahu.netlist import FET_FAMILY, NetlistError, instance, read_spice
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -21,7 +22,6 @@ FET_KINDS = (
 )
 # kit logic gates switch from rail to rail, so none of their devices counts
 LOGIC_CELLS = "sky130_fd_sc_"
-FET_FAMILY = re.compile(r"sky130_fd_pr__[np]fet_\w+")
 QUANTITIES = ("vds", "vdsat", "id")
 STATES = ("idle", "peak")
 
@@ -100,81 +100,7 @@ class Worst:
         return self.reading.margin * 1e3
 
 
-@dataclass
-class Subcircuit:
-    name: str
-    ports: list
-    lines: list
-
-
 # Netlists
-
-def spice_lines(text):
-    """Logical lines of a SPICE file, with comments and control sections dropped."""
-    lines = []
-    in_control = False
-    for raw in text.splitlines():
-        line = re.split(r"\s\$|;", raw, maxsplit=1)[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if lines:
-                lines[-1] += " " + line[1:].strip()
-            continue
-        keyword = line.split()[0].lower()
-        if keyword == ".control":
-            in_control = True
-        elif keyword == ".endc":
-            in_control = False
-        elif not in_control:
-            lines.append(re.sub(r"\s*=\s*", "=", line))
-    return lines
-
-
-def read_spice(texts, definitions=None):
-    """Subcircuit definitions and top-level lines of SPICE texts read in order.
-
-    The first definition of a name wins, as in ngspice, which ignores a
-    redefinition with a warning.
-    """
-    definitions = {} if definitions is None else definitions
-    top = []
-    for text in texts:
-        stack = []
-        for line in spice_lines(text):
-            fields = line.split()
-            keyword = fields[0].lower()
-            if keyword == ".subckt":
-                if len(fields) < 2:
-                    raise HeadroomError(f"a .subckt line without a name: {line[:80]!r}")
-                ports = [field.lower() for field in fields[2:] if "=" not in field and field.lower() != "params:"]
-                stack.append(Subcircuit(fields[1].lower(), ports, []))
-            elif keyword == ".ends":
-                if not stack:
-                    raise HeadroomError(".ends without .subckt")
-                finished = stack.pop()
-                definitions.setdefault(finished.name, finished)
-            elif stack:
-                stack[-1].lines.append(line)
-            else:
-                top.append(line)
-        if stack:
-            raise HeadroomError(f"subcircuit {stack[-1].name} has no .ends")
-    return definitions, top
-
-
-def instance(line):
-    """Name, nodes and subcircuit of an X line."""
-    fields = line.split()
-    positional = []
-    for field in fields:
-        if "=" in field or field.lower() == "params:":
-            break
-        positional.append(field.lower())
-    if len(positional) < 2:
-        raise HeadroomError(f"an instance without a subcircuit: {line[:80]!r}")
-    return positional[0], positional[1:-1], positional[-1]
-
 
 def find_devices(definitions, top, blocks=BLOCKS):
     """Every kit MOS inside an instance of the blocks, with its nets flattened."""
@@ -442,7 +368,7 @@ def main():
     try:
         folder, header, netlist = spice.run_environment()
         worst, lines = measure(folder, header, netlist)
-    except (HeadroomError, spice.SpiceError, OSError) as error:
+    except (HeadroomError, NetlistError, spice.SpiceError, OSError) as error:
         print(f"headroom: no margin, {error}", file=sys.stderr)
         return 1
     for line in lines:
