@@ -15,11 +15,12 @@ from kahu import enc  # noqa: E402
 SPECTRUM = "noise_spectrum.txt"
 TRANSFER = "transfer.txt"
 CONTRIBUTIONS = "noise_contrib.txt"
+NETLISTS = ("cells.spice", "run.sp")
 LARGEST_DEVICES = 10
 
 
 def report_split(folder, spectrum, result):
-    """Print the ENC by block and by device, in lines that signoff does not read as figures."""
+    """Print the ENC by block, by device and by device group, in lines that signoff does not read as figures."""
     path = folder / CONTRIBUTIONS
     if not path.exists():
         print(f"enc split: not available, the deck wrote no {CONTRIBUTIONS}")
@@ -46,6 +47,17 @@ def report_split(folder, spectrum, result):
             print(f"enc split: {device} {kind} {math.sqrt(share):.1f} e")
     added = math.sqrt(sum(share for _, share in shares))
     print(f"enc split: sources add up to {added:.1f} e against {result.electrons:.1f} e")
+
+    groups = enc.group_split(shares, enc.circuit_elements([folder / name for name in NETLISTS]))
+    print("enc group: white, flicker and both together, e rms")
+    for group in enc.GROUPS:
+        white, flicker = groups[group]["white"], groups[group]["flicker"]
+        print(f"enc group: {group}, white {math.sqrt(white):.1f} e, flicker {math.sqrt(flicker):.1f} e, "
+              f"together {math.sqrt(white + flicker):.1f} e")
+    white = sum(kinds["white"] for kinds in groups.values())
+    flicker = sum(kinds["flicker"] for kinds in groups.values())
+    print(f"enc group: all groups, white {math.sqrt(white):.1f} e, flicker {math.sqrt(flicker):.1f} e, "
+          f"together {math.sqrt(white + flicker):.1f} e")
 
 
 def main():

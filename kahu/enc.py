@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from kahu import netlist
+
 ELECTRON = 1.602176634e-19
 SHAPING_TIME = 1e-6
 
@@ -200,6 +202,82 @@ def noise_sources(vectors):
     if not sources:
         raise EncError("the contributions name no noise source")
     return sources
+
+
+# Device groups
+
+GROUPS = (
+    "input pair",
+    "folding sinks",
+    "NMOS cascodes",
+    "PMOS cascodes",
+    "mirror tops",
+    "tail and tail cascode",
+    "Mf and replica",
+    "bias lines",
+    "stage 2",
+    "rest",
+)
+STAGE1 = "kahu_stage1"
+BLOCK_GROUPS = {"kahu_feedback": "Mf and replica", "kahu_bias": "bias lines", "kahu_stage2": "stage 2"}
+GROUP_BLOCKS = (STAGE1,) + tuple(BLOCK_GROUPS)
+
+
+def stage1_group(local):
+    """The group of a stage-1 MOS from its drain, gate and source as kahu_stage1 names them.
+
+    An extraction may swap drain and source, so the channel is taken as a pair.
+    """
+    drain, gate, source = local[0], local[1], local[2]
+    channel = {drain, source}
+    if gate in ("inp", "inn"):
+        return "input pair"
+    if gate == "vbn":
+        return "folding sinks"
+    if gate == "vbnc":
+        return "NMOS cascodes"
+    if gate == "vbpc" and channel & {"mirror", "out"}:
+        return "PMOS cascodes"
+    if (gate == "vbpc" and "tail" in channel) or gate == "vbp":
+        return "tail and tail cascode"
+    if gate == "mirror":
+        return "mirror tops"
+    return "rest"
+
+
+def group_of(element):
+    if element.block == STAGE1:
+        return stage1_group(element.local) if element.is_mos else "rest"
+    return BLOCK_GROUPS.get(element.block, "rest")
+
+
+def group_split(shares, elements):
+    """ENC power by device group and kind, as {group: {"white": e^2, "flicker": e^2}}.
+
+    Every device that the contributions name must be a leaf of the netlist, or
+    inside one (the body resistor of a kit resistor), or the two do not come
+    from the same run.
+    """
+    leaves = {element.path: element for element in elements if element.leaf}
+    groups = {group: {"white": 0.0, "flicker": 0.0} for group in GROUPS}
+    for source, share in shares:
+        parts = source.device.split(".")
+        element = next((leaves[".".join(parts[:length])] for length in range(len(parts), 0, -1)
+                        if ".".join(parts[:length]) in leaves), None)
+        if element is None:
+            raise EncError(f"the noise contributions name {source.device}, which the netlist does not hold")
+        if source.kind not in ("white", "flicker"):
+            raise EncError(f"{source.device} gives its noise undivided, so it cannot be split into white and flicker")
+        groups[group_of(element)][source.kind] += share
+    return groups
+
+
+def circuit_elements(paths):
+    """The flattened elements of the run's netlists, with the blocks that the groups go by."""
+    try:
+        return netlist.elements(*netlist.read_files(paths), blocks=GROUP_BLOCKS)
+    except netlist.NetlistError as error:
+        raise EncError(str(error)) from None
 
 
 def block_of(device):

@@ -30,7 +30,8 @@ class Element:
     nets are the top-level names. block is the outermost enclosing cell among
     the blocks asked for, and local holds the nets as that block names them
     (its ports and its own nets), so a rule written against the block's nets
-    holds for its schematic and its extraction alike.
+    holds for its schematic and its extraction alike. A leaf is a primitive
+    or an instance of a cell that the netlists do not define, such as a kit device.
     """
     path: str
     cell: str
@@ -38,6 +39,7 @@ class Element:
     block: str = ""
     block_path: str = ""
     local: tuple = ()
+    leaf: bool = True
 
     @property
     def is_mos(self):
@@ -153,12 +155,13 @@ def elements(definitions, top, blocks=()):
             path = prefix + name
             nets = tuple(global_of(node) for node in nodes)
             local = tuple(local_of(node) for node in nodes)
-            entering = not block and cell in blocks and letter == "x"
+            leaf = letter != "x" or cell not in definitions
+            entering = not block and cell in blocks and not leaf
             if entering:
-                found.append(Element(path, cell, nets, cell, path))
+                found.append(Element(path, cell, nets, cell, path, (), False))
             else:
-                found.append(Element(path, cell, nets, block, block_path, local if block else ()))
-            if letter != "x" or cell not in definitions:
+                found.append(Element(path, cell, nets, block, block_path, local if block else (), leaf))
+            if leaf:
                 continue
 
             if cell in trail:

@@ -335,8 +335,11 @@ def figures(text):
 
 
 def probe_copy(tmp_path, contributions="noise_contrib.txt"):
+    """The probe's outputs in a run folder, with its deck as run.sp and no cells, as signoff lays them out."""
     for name in ("noise_spectrum.txt", "transfer.txt"):
         shutil.copy(PROBE / name, tmp_path / name)
+    shutil.copy(PROBE / "probe.sp", tmp_path / "run.sp")
+    (tmp_path / "cells.spice").write_text("* the probe has no cells\n")
     if contributions:
         source = PROBE / contributions if (PROBE / contributions).exists() else BAD / contributions
         shutil.copy(source, tmp_path / "noise_contrib.txt")
@@ -390,3 +393,156 @@ def test_post_fails_without_signoff_dir():
     done = run_post(None)
     assert done.returncode != 0
     assert "SIGNOFF_DIR" in done.stderr
+
+
+# Device groups
+
+GROUP_CASES = CASES / "groups"
+GROUP_NETLISTS = [GROUP_CASES / "cells.spice", GROUP_CASES / "run.sp"]
+
+EXPECTED_GROUPS = {
+    "xdut.xstage1.x0": "input pair",
+    "xdut.xstage1.x1": "input pair",
+    "xdut.xstage1.x2": "folding sinks",
+    "xdut.xstage1.x3": "folding sinks",
+    "xdut.xstage1.x4": "NMOS cascodes",
+    "xdut.xstage1.x5": "NMOS cascodes",
+    "xdut.xstage1.x6": "PMOS cascodes",
+    "xdut.xstage1.x7": "PMOS cascodes",
+    "xdut.xstage1.x8": "mirror tops",
+    "xdut.xstage1.x9": "mirror tops",
+    "xdut.xstage1.x10": "tail and tail cascode",
+    "xdut.xstage1.x11": "tail and tail cascode",
+    "xdut.xstage1.x12": "rest",
+    "xdut.xstage1.c0": "rest",
+    "xdut.xfeedback.x0": "Mf and replica",
+    "xdut.xfeedback.x1": "Mf and replica",
+    "xdut.xbias.xp": "bias lines",
+    "xdut.xbias.xr": "bias lines",
+    "xdut.xstage2.xn": "stage 2",
+    "xdut.xfollow.xf": "rest",
+    "rref": "rest",
+}
+
+
+def group_elements():
+    return enc.circuit_elements(GROUP_NETLISTS)
+
+
+def shares_of(powers):
+    """Sources with given ENC powers, {(device, kind): e^2}."""
+    generator = {"white": "id", "flicker": "1overf"}
+    return [(enc.Source(device, generator[kind], np.zeros(2)), power) for (device, kind), power in powers.items()]
+
+
+def test_every_device_of_the_made_up_netlist_is_grouped():
+    grouped = {element.path: enc.group_of(element) for element in group_elements() if element.leaf}
+    assert grouped == EXPECTED_GROUPS
+
+
+def test_schematic_stage1_has_no_device_in_the_rest():
+    paths = sorted((ROOT / "circuits").glob("kahu_*.spice")) + [ROOT / "benches" / "kahu_dut.spice"]
+    stage1 = [element for element in enc.circuit_elements(paths) if element.block == enc.STAGE1 and element.leaf]
+    groups = {element.path.split(".")[-1]: enc.group_of(element) for element in stage1}
+    assert groups == {
+        "xinp": "input pair", "xinn": "input pair", "xsinkp": "folding sinks", "xsinkn": "folding sinks",
+        "xcasnp": "NMOS cascodes", "xcasnn": "NMOS cascodes", "xcaspp": "PMOS cascodes", "xcaspn": "PMOS cascodes",
+        "xtopp": "mirror tops", "xtopn": "mirror tops", "xtail": "tail and tail cascode",
+        "xtailc": "tail and tail cascode",
+    }
+
+
+@pytest.mark.parametrize("pair, sinks", [(900.0, 400.0), (400.0, 900.0)], ids=["pair_larger", "sinks_larger"])
+@pytest.mark.parametrize("reverse", [False, True], ids=["listed", "reversed"])
+def test_known_shares_add_up_by_group(pair, sinks, reverse):
+    powers = {
+        ("xdut.xstage1.x0", "white"): pair * 0.75, ("xdut.xstage1.x1", "white"): pair * 0.25,
+        ("xdut.xstage1.x0", "flicker"): pair / 9,
+        ("xdut.xstage1.x2", "white"): sinks / 2, ("xdut.xstage1.x3", "white"): sinks / 2,
+        ("xdut.xstage1.x3", "flicker"): 36.0,
+        ("xdut.xfeedback.x0", "white"): 225.0,
+        ("xdut.xbias.xr.rbody", "white"): 16.0, ("xdut.xbias.xp", "flicker"): 9.0,
+        ("xdut.xstage2.xn", "flicker"): 4.0,
+        ("xdut.xstage1.x12", "white"): 1.0, ("xdut.xfollow.xf", "white"): 3.0, ("rref", "white"): 5.0,
+    }
+    shares = shares_of(powers)
+    if reverse:
+        shares.reverse()
+    groups = enc.group_split(shares, group_elements())
+    assert groups["input pair"] == pytest.approx({"white": pair, "flicker": pair / 9})
+    assert groups["folding sinks"] == pytest.approx({"white": sinks, "flicker": 36.0})
+    assert groups["Mf and replica"] == pytest.approx({"white": 225.0, "flicker": 0.0})
+    assert groups["bias lines"] == pytest.approx({"white": 16.0, "flicker": 9.0})
+    assert groups["stage 2"] == pytest.approx({"white": 0.0, "flicker": 4.0})
+    assert groups["rest"] == pytest.approx({"white": 9.0, "flicker": 0.0})
+    for group in ("NMOS cascodes", "PMOS cascodes", "mirror tops", "tail and tail cascode"):
+        assert groups[group] == {"white": 0.0, "flicker": 0.0}
+    assert sum(sum(kinds.values()) for kinds in groups.values()) == pytest.approx(sum(powers.values()))
+
+
+@pytest.mark.parametrize("first, second", [
+    ("xdut.xstage1.x4", "xdut.xstage1.x6"),
+    ("xdut.xstage1.x6", "xdut.xstage1.x4"),
+    ("xdut.xstage1.x8", "xdut.xstage1.x11"),
+    ("xdut.xstage1.x11", "xdut.xstage1.x8"),
+])
+def test_unequal_neighbours_keep_their_own_groups(first, second):
+    groups = enc.group_split(shares_of({(first, "white"): 50.0, (second, "white"): 2.0}), group_elements())
+    assert groups[EXPECTED_GROUPS[first]]["white"] == 50.0
+    assert groups[EXPECTED_GROUPS[second]]["white"] == 2.0
+
+
+def test_device_outside_the_netlist_is_refused():
+    with pytest.raises(enc.EncError, match="xdut.xstage1.x99, which the netlist does not hold"):
+        enc.group_split(shares_of({("xdut.xstage1.x99", "white"): 1.0}), group_elements())
+
+
+def test_undivided_noise_is_refused():
+    shares = [(enc.Source("xdut.xstage1.x0", "", np.zeros(2)), 1.0)]
+    with pytest.raises(enc.EncError, match="undivided"):
+        enc.group_split(shares, group_elements())
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: None, "does not exist"),
+    (lambda text: text.replace(".ends kahu_follower\n", ""), "has no .ends"),
+    (lambda text: text.replace("XF VDD IN OUT 0 sky130_fd_pr__nfet_01v8_lvt", "XF"), "an instance without a subcircuit"),
+    (lambda text: text.replace(".subckt kahu_stage2 VDD IN OUT", ".subckt kahu_stage2 VDD IN"), "has 2 ports"),
+])
+def test_missing_or_garbled_netlist_is_refused(tmp_path, edit, message):
+    text = edit((GROUP_CASES / "cells.spice").read_text())
+    if text is not None:
+        (tmp_path / "cells.spice").write_text(text)
+    with pytest.raises(enc.EncError, match=message):
+        enc.circuit_elements([tmp_path / "cells.spice", GROUP_CASES / "run.sp"])
+
+
+def test_post_prints_every_group_without_a_figure(tmp_path):
+    done = run_post(probe_copy(tmp_path))
+    assert done.returncode == 0, done.stderr
+    lines = [line for line in done.stdout.splitlines() if line.startswith("enc group: ")]
+    assert [line.split(",")[0][len("enc group: "):] for line in lines[1:]] == list(enc.GROUPS) + ["all groups"]
+    assert all("=" not in line for line in lines)
+    assert [name for name, _ in figures(done.stdout)] == ["enc_e"]
+    assert "enc group: input pair, white 0.0 e, flicker 0.0 e, together 0.0 e" in lines
+    electrons = float(figures(done.stdout)[0][1])
+    rest = re.search(r"^enc group: rest, white (\S+) e, flicker 0\.0 e, together (\S+) e$", done.stdout, re.M)
+    assert float(rest[2]) == pytest.approx(electrons, rel=2e-3)
+
+
+@pytest.mark.parametrize("missing", ["cells.spice", "run.sp"])
+def test_post_fails_without_the_netlist(tmp_path, missing):
+    folder = probe_copy(tmp_path)
+    (folder / missing).unlink()
+    done = run_post(folder)
+    assert done.returncode != 0
+    assert figures(done.stdout) == []
+    assert f"netlist {folder / missing} does not exist" in done.stderr
+
+
+def test_post_fails_on_a_netlist_of_another_circuit(tmp_path):
+    folder = probe_copy(tmp_path)
+    (folder / "run.sp").write_text((PROBE / "probe.sp").read_text().replace("R1 out 0 52meg", "R7 out 0 52meg"))
+    done = run_post(folder)
+    assert done.returncode != 0 and figures(done.stdout) == []
+    assert "r1, which the netlist does not hold" in done.stderr
