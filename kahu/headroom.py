@@ -1,4 +1,4 @@
-"""Saturation margin (|vds| - |vdsat|) of the amplifier's devices, idle and at the 60 fC peak."""
+"""Saturation margin (|vds| - |vdsat|) of the amplifier's devices, idle, at the 60 fC peak and with RST high."""
 
 import csv
 import math
@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from string import Template
 
-from kahu import spice
+from kahu import model, spice
 from kahu.netlist import FET_FAMILY, NetlistError, instance, read_spice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,7 +23,13 @@ FET_KINDS = (
 # kit logic gates switch from rail to rail, so none of their devices counts
 LOGIC_CELLS = "sky130_fd_sc_"
 QUANTITIES = ("vds", "vdsat", "id")
-STATES = ("idle", "peak")
+STATES = ("idle", "peak", "leak", "reset")
+PLACES = {
+    "idle": "idle",
+    "peak": "at the 60 fC peak at code 4",
+    "leak": "at the 60 fC peak at the trimmed code with 300 pA of leakage",
+    "reset": "with RST high",
+}
 
 # The smallest current that these blocks are meant to carry is the 10 nA
 # replica feed, so a tenth of it marks a device that conducts by accident.
@@ -40,6 +46,10 @@ STOP_TIME = 3e-6
 TIME_STEP = 1e-9
 IDLE_OFFSET = 5e-3
 LEAST_STEP = 0.1
+LEAKAGE = 300e-12
+PULSE_WIDTH = 10e-9
+CALIBRATION_CHARGE = 30e-15
+CHARGE = 60e-15
 SIMULATION_TIMEOUT = 1800
 
 # Run folder
@@ -47,16 +57,21 @@ DECK = "headroom.sp"
 LOG = "headroom.log"
 IDLE_TABLE = "headroom_idle.txt"
 PEAK_TABLE = "headroom_peak.txt"
+LEAK_TABLE = "headroom_leak.txt"
+RESET_TABLE = "headroom_reset.txt"
+TABLES = {"idle": IDLE_TABLE, "peak": PEAK_TABLE, "leak": LEAK_TABLE, "reset": RESET_TABLE}
 SUMMARY = "headroom.csv"
 SHOWN_DEVICES = 8
 
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+TRIM_CODE = re.compile(r"^calibration: trim code (\d+)\s*$", re.M)
 
 STIMULUS = """\
 .param charge=60f
 
-* sensor, 10 ns charge pulse pulled out of IN
+* sensor with its leakage, 10 ns charge pulse pulled out of IN
 CDET in vref 10p
+ILEAK in vref 0
 ISENSOR in vref pulse(0 {charge/10n} $start 1n 1n 9n 1)
 """
 
@@ -145,8 +160,10 @@ def left_out(device, idle, peak):
     numbered devices. A device is left out when its drain and source are one
     net (a MOS capacitor or a shorted dummy), when its gate is on its source (a
     dummy held off), or when it carries under LEAST_CURRENT both idle and at
-    the peak (any other dummy). The one exception by name is TRIODE_BY_DESIGN,
-    in the bias block, which is never drawn. Every other device counts.
+    the peak (any other dummy, and the switches and sense devices that only
+    conduct while RST is high). The one exception by name is TRIODE_BY_DESIGN,
+    in the bias block, which is never drawn. Every other device counts, and is
+    judged in every state.
     """
     if device.path in TRIODE_BY_DESIGN:
         return TRIODE_BY_DESIGN[device.path]
@@ -159,20 +176,29 @@ def left_out(device, idle, peak):
     return None
 
 
-def worst_of(devices, idle, peak):
-    """The counted device and state with the least margin, and the devices left out."""
+def worst_of(devices, states):
+    """The counted device and state with the least margin, and the devices left out.
+
+    states maps each state's name to its readings, idle and peak among them.
+    """
     counted, skipped = [], []
     for device in devices:
-        reason = left_out(device, idle[device.path], peak[device.path])
+        reason = left_out(device, states["idle"][device.path], states["peak"][device.path])
         if reason:
             skipped.append((device, reason))
         else:
             counted.append(device)
     if not counted:
         raise HeadroomError("no device is left to judge")
+    candidates = ranked(counted, states)
+    return candidates[0], counted, skipped
+
+
+def ranked(devices, states):
+    """Every device in every state, least margin first."""
     candidates = [Worst(device, state, readings[device.path])
-                  for state, readings in zip(STATES, (idle, peak)) for device in counted]
-    return min(candidates, key=lambda candidate: candidate.reading.margin), counted, skipped
+                  for state, readings in states.items() for device in devices]
+    return sorted(candidates, key=lambda candidate: candidate.reading.margin)
 
 
 # Simulation
@@ -183,7 +209,7 @@ def deck_text(header, netlist, devices, root=ROOT):
     includes = [header, netlist, root / "circuits" / "kahu_csa.spice",
                 root / "benches" / "kahu_env.spice", root / "benches" / "kahu_dut.spice",
                 root / "benches" / "kahu_pins.spice"]
-    lines = ["* kahu headroom: saturation margin idle and at the 60 fC peak"]
+    lines = ["* kahu headroom: saturation margin idle, at the 60 fC peak and with RST high"]
     lines += [f".include {path}" for path in includes]
     lines += ["", stimulus(), control_text(devices)]
     return "\n".join(lines)
@@ -193,10 +219,21 @@ def stimulus():
     return Template(STIMULUS).substitute(start=f"{PULSE_START:g}")
 
 
-def control_text(devices):
-    """Saves and analyses that write the idle and peak tables."""
-    vectors = [device.vector(quantity) for device in devices for quantity in QUANTITIES]
-    lines = [".save v(out) v(vref)"]
+def pulse_vector(charge):
+    return f"[ 0 {charge / PULSE_WIDTH:g} {PULSE_START:g} 1e-09 1e-09 9e-09 1 ]"
+
+
+def control_text(devices, search=None):
+    """Saves and analyses that write the table of every state.
+
+    The trim code comes from a 30 fC calibration pulse at code 4 and the trim
+    procedure of pulse.sp, as the tester would set it.
+    """
+    vectors = " ".join(device.vector(quantity) for device in devices for quantity in QUANTITIES)
+    search = model.search_block() if search is None else search
+    base_window = f"from={PULSE_START - 0.2e-6:g} to={PULSE_START - 0.01e-6:g}"
+    peak_window = f"from={PULSE_START:g} to={PULSE_START + 1.5e-6:g}"
+    lines = [".save v(out) v(vref) v(vdd)"]
     lines += [".save " + " ".join(device.vector(quantity) for quantity in QUANTITIES) for device in devices]
     lines += [
         "",
@@ -204,10 +241,38 @@ def control_text(devices):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
+        "",
+        "* idle and the 60 fC peak at code 4",
         "op",
-        f"wrdata {IDLE_TABLE} v(out) v(vref) " + " ".join(vectors),
+        "let supply = v(vdd)",
+        "set supply = $&supply",
+        f"wrdata {IDLE_TABLE} v(out) v(vref) {vectors}",
         f"tran {TIME_STEP:g} {STOP_TIME:g}",
-        f"wrdata {PEAK_TABLE} v(out) " + " ".join(vectors),
+        f"wrdata {PEAK_TABLE} v(out) {vectors}",
+        "",
+        "* calibration pulse at code 4 and the trim procedure",
+        f"alter @isensor[pulse] = {pulse_vector(CALIBRATION_CHARGE)}",
+        f"tran {TIME_STEP:g} {STOP_TIME:g}",
+        "linearize v(out)",
+        f"meas tran base4 avg v(out) {base_window}",
+        f"meas tran peak4 max v(out) {peak_window}",
+        f"if peak4 - base4 < {LEAST_STEP / 2:g}",
+        '  echo "Error: the calibration pulse did not arrive"',
+        "  quit 1",
+        "end",
+        search,
+        "",
+        "* the 60 fC peak at the trimmed code with the sensor's leakage",
+        f"alter @isensor[pulse] = {pulse_vector(CHARGE)}",
+        f"alter ileak dc = {LEAKAGE:g}",
+        f"tran {TIME_STEP:g} {STOP_TIME:g}",
+        f"wrdata {LEAK_TABLE} v(out) {vectors}",
+        "alter ileak dc = 0",
+        "",
+        "* RST held high, filters bypassed and the replica boost enabled",
+        "alter vdriverst dc = 0",
+        "op",
+        f"wrdata {RESET_TABLE} v(out) v(vref) {vectors}",
         ".endc",
         ".end",
         "",
@@ -218,7 +283,7 @@ def control_text(devices):
 def simulate(deck, timeout=SIMULATION_TIMEOUT):
     """Run ngspice on a deck in its folder and refuse a run with any error."""
     deck = Path(deck)
-    for table in (IDLE_TABLE, PEAK_TABLE):
+    for table in TABLES.values():
         deck.with_name(table).unlink(missing_ok=True)
     try:
         return spice.batch(deck, deck.with_name(LOG), timeout)
@@ -274,14 +339,14 @@ def readings(table, row, devices):
             for index, device in enumerate(devices)}
 
 
-def idle_state(table, devices):
-    """Readings at the operating point, which must have OUT on VREF."""
+def idle_state(table, devices, state="idle"):
+    """Readings at an operating point, which must have OUT on VREF."""
     if len(table.rows) != 1:
         raise HeadroomError(f"{table.path.name} has {len(table.rows)} rows, not the one of an operating point")
     row = table.rows[0]
     offset = row[table.column("v(out)")] - row[table.column("v(vref)")]
     if abs(offset) > IDLE_OFFSET:
-        raise HeadroomError(f"OUT idles {offset * 1e3:.1f} mV from VREF, so the loop did not settle")
+        raise HeadroomError(f"OUT sits {offset * 1e3:.1f} mV from VREF {PLACES[state]}, so the loop did not settle")
     return readings(table, row, devices), row[table.column("v(out)")]
 
 
@@ -298,47 +363,57 @@ def peak_state(table, devices, idle_out):
     step = table.rows[best][out] - idle_out
     if step < LEAST_STEP:
         raise HeadroomError(f"OUT rose by only {step * 1e3:.1f} mV, so the pulse did not arrive")
-    return readings(table, table.rows[best], devices), times[best], step
+    return readings(table, table.rows[best], devices), times[best], step, table.rows[best][out]
 
 
 # Command
 
-def write_summary(path, devices, idle, peak, skipped):
+def write_summary(path, devices, states, skipped):
     reasons = {device.path: reason for device, reason in skipped}
     with open(path, "w", newline="") as output:
         writer = csv.writer(output)
         writer.writerow(["device", "kind", "state", "vds_v", "vdsat_v", "id_a", "margin_mv", "left_out"])
         for device in devices:
-            for state, table in zip(STATES, (idle, peak)):
+            for state, table in states.items():
                 reading = table[device.path]
                 writer.writerow([device.path, device.kind, state, f"{reading.vds:.6g}", f"{reading.vdsat:.6g}",
                                  f"{reading.current:.6g}", f"{reading.margin * 1e3:.2f}", reasons.get(device.path, "")])
 
 
 def describe(worst):
-    where = "idle" if worst.state == "idle" else "at the peak"
     reading = worst.reading
-    return (f"{worst.device.path} {where}, vds {reading.vds:.4f} V, vdsat {reading.vdsat:.4f} V, "
+    return (f"{worst.device.path} {PLACES[worst.state]}, vds {reading.vds:.4f} V, vdsat {reading.vdsat:.4f} V, "
             f"margin {worst.margin_mv:.1f} mV")
 
 
-def judge(devices, idle_path, peak_path, summary_path=None):
-    """The worst device and state from the run's two tables, and the lines to print."""
-    idle, idle_out = idle_state(read_table(idle_path), devices)
-    peak, peak_time, step = peak_state(read_table(peak_path), devices, idle_out)
-    worst, counted, skipped = worst_of(devices, idle, peak)
+def judge(devices, paths, summary_path=None, trim_code=None):
+    """The worst device and state from the run's tables, {state: path}, and the lines to print."""
+    missing = [state for state in STATES if state not in paths]
+    if missing:
+        raise HeadroomError(f"no table for {', '.join(missing)}")
+    idle, idle_out = idle_state(read_table(paths["idle"]), devices)
+    peak, peak_time, step, _ = peak_state(read_table(paths["peak"]), devices, idle_out)
+    leak, leak_time, leak_step, leak_top = peak_state(read_table(paths["leak"]), devices, idle_out)
+    reset, reset_out = idle_state(read_table(paths["reset"]), devices, "reset")
+    states = {"idle": idle, "peak": peak, "leak": leak, "reset": reset}
+    worst, counted, skipped = worst_of(devices, states)
     if summary_path:
-        write_summary(summary_path, devices, idle, peak, skipped)
+        write_summary(summary_path, devices, states, skipped)
 
     lines = [f"{len(devices)} MOS devices, {len(counted)} counted"]
     grouped = {}
     for device, reason in skipped:
         grouped.setdefault(reason, []).append(device.path)
     lines += [f"left out, {reason}: {' '.join(paths)}" for reason, paths in grouped.items()]
-    lines.append(f"OUT peaks {step * 1e3:.1f} mV above idle at {peak_time * 1e6:.3f} us")
-    ranked = sorted((Worst(device, state, table[device.path]) for state, table in zip(STATES, (idle, peak))
-                     for device in counted), key=lambda candidate: candidate.reading.margin)
-    lines += [f"smallest margins: {describe(candidate)}" for candidate in ranked[:SHOWN_DEVICES]]
+    lines.append(f"OUT peaks {step * 1e3:.1f} mV above idle at {peak_time * 1e6:.3f} us at code 4")
+    code = "the trimmed code" if trim_code is None else f"trim code {trim_code}"
+    lines.append(f"with 300 pA of leakage at {code}, OUT peaks at {leak_top:.4f} V, "
+                 f"{leak_step * 1e3:.1f} mV above idle, at {leak_time * 1e6:.3f} us")
+    lines.append(f"with RST high, OUT sits at {reset_out:.4f} V")
+    for state in STATES:
+        least = ranked(counted, {state: states[state]})[0]
+        lines.append(f"least margin {describe(least)}")
+    lines += [f"smallest margins: {describe(candidate)}" for candidate in ranked(counted, states)[:SHOWN_DEVICES]]
     lines.append(f"worst device {describe(worst)}")
     return worst, lines
 
@@ -360,15 +435,19 @@ def measure(folder, header, netlist, root=ROOT):
 
     deck = Path(folder) / DECK
     deck.write_text(deck_text(header, netlist, devices, root))
-    simulate(deck)
-    return judge(devices, deck.with_name(IDLE_TABLE), deck.with_name(PEAK_TABLE), deck.with_name(SUMMARY))
+    log = simulate(deck)
+    codes = TRIM_CODE.findall(log)
+    if len(codes) != 1:
+        raise HeadroomError(f"the run printed {len(codes)} trim codes, not one")
+    paths = {state: deck.with_name(table) for state, table in TABLES.items()}
+    return judge(devices, paths, deck.with_name(SUMMARY), int(codes[0]))
 
 
 def main():
     try:
         folder, header, netlist = spice.run_environment()
         worst, lines = measure(folder, header, netlist)
-    except (HeadroomError, NetlistError, spice.SpiceError, OSError) as error:
+    except (HeadroomError, NetlistError, model.ModelError, spice.SpiceError, OSError) as error:
         print(f"headroom: no margin, {error}", file=sys.stderr)
         return 1
     for line in lines:

@@ -24,17 +24,25 @@ def probe_devices():
     return headroom.find_devices(definitions, top, PROBE_BLOCKS)
 
 
-def canned(tmp_path, edit_idle=None, edit_peak=None):
-    """Copies of the canned tables, each optionally passed through an edit of its lines."""
-    paths = []
-    for name, edit in (("idle.txt", edit_idle), ("peak.txt", edit_peak)):
-        lines = (CASES / name).read_text().splitlines()
-        if edit:
-            lines = edit(lines)
-        path = tmp_path / name
+def canned(tmp_path, **edits):
+    """Copies of the canned tables as {state: path}, each optionally passed through an edit of its lines."""
+    paths = {}
+    for state in headroom.STATES:
+        lines = (CASES / f"{state}.txt").read_text().splitlines()
+        if state in edits:
+            lines = edits[state](lines)
+        path = tmp_path / f"{state}.txt"
         path.write_text("\n".join(lines) + ("\n" if lines else ""))
-        paths.append(path)
+        paths[state] = path
     return paths
+
+
+def canned_states(devices):
+    idle, idle_out = headroom.idle_state(headroom.read_table(CASES / "idle.txt"), devices)
+    peak = headroom.peak_state(headroom.read_table(CASES / "peak.txt"), devices, idle_out)[0]
+    leak = headroom.peak_state(headroom.read_table(CASES / "leak.txt"), devices, idle_out)[0]
+    reset = headroom.idle_state(headroom.read_table(CASES / "reset.txt"), devices, "reset")[0]
+    return {"idle": idle, "peak": peak, "leak": leak, "reset": reset}
 
 
 def reading(margin_mv, current=1e-5):
@@ -47,29 +55,53 @@ def device(path, drain="d", gate="g", source="s"):
 
 # Known answer from canned tables
 
-def test_canned_tables_give_the_sink_at_the_peak(tmp_path):
-    worst, lines = headroom.judge(probe_devices(), *canned(tmp_path))
-    assert worst.margin_mv == pytest.approx(90.0, abs=1e-6)
-    assert (worst.device.path, worst.state) == ("xprobe.xsink", "peak")
-    assert lines[-1].startswith("worst device xprobe.xsink at the peak")
+def test_canned_tables_give_the_load_at_the_peak_with_leakage(tmp_path):
+    worst, lines = headroom.judge(probe_devices(), canned(tmp_path), trim_code=5)
+    assert worst.margin_mv == pytest.approx(70.0, abs=1e-6)
+    assert (worst.device.path, worst.state) == ("xprobe.xload", "leak")
+    assert lines[-1].startswith("worst device xprobe.xload at the 60 fC peak at the trimmed code with 300 pA")
+    assert "with 300 pA of leakage at trim code 5, OUT peaks at 0.9500 V, 350.0 mV above idle, at 1.600 us" in lines
+    assert "with RST high, OUT sits at 0.6020 V" in lines
 
 
-@pytest.mark.parametrize("path, idle_mv, peak_mv", [("xprobe.xsink", 250, 90), ("xprobe.xload", 120, 310)])
-def test_margin_is_vds_less_vdsat_in_magnitude(path, idle_mv, peak_mv):
+@pytest.mark.parametrize("path, margins", [
+    ("xprobe.xsink", {"idle": 250, "peak": 90, "leak": 140, "reset": 200}),
+    ("xprobe.xload", {"idle": 120, "peak": 310, "leak": 70, "reset": 100}),
+])
+def test_margin_is_vds_less_vdsat_in_magnitude(path, margins):
+    states = canned_states(probe_devices())
+    assert {state: readings[path].margin * 1e3 for state, readings in states.items()} == pytest.approx(margins, abs=1e-6)
+
+
+def test_peaks_are_taken_after_the_pulse():
     devices = probe_devices()
     idle, idle_out = headroom.idle_state(headroom.read_table(CASES / "idle.txt"), devices)
-    peak, time, step = headroom.peak_state(headroom.read_table(CASES / "peak.txt"), devices, idle_out)
-    assert idle[path].margin * 1e3 == pytest.approx(idle_mv, abs=1e-6)
-    assert peak[path].margin * 1e3 == pytest.approx(peak_mv, abs=1e-6)
-    assert time == pytest.approx(1.5e-6)
-    assert step == pytest.approx(0.3)
+    _, time, step, top = headroom.peak_state(headroom.read_table(CASES / "peak.txt"), devices, idle_out)
+    assert (time, step, top) == pytest.approx((1.5e-6, 0.3, 0.9))
+    _, time, step, top = headroom.peak_state(headroom.read_table(CASES / "leak.txt"), devices, idle_out)
+    assert (time, step, top) == pytest.approx((1.6e-6, 0.35, 0.95))
 
 
-def test_summary_lists_every_device_in_both_states(tmp_path):
-    headroom.judge(probe_devices(), *canned(tmp_path), tmp_path / "summary.csv")
+@pytest.mark.parametrize("state, expected", [
+    ("idle", ("xprobe.xload", 120)),
+    ("peak", ("xprobe.xsink", 90)),
+    ("leak", ("xprobe.xload", 70)),
+    ("reset", ("xprobe.xload", 100)),
+])
+def test_least_margin_of_each_state_is_logged(tmp_path, state, expected):
+    _, lines = headroom.judge(probe_devices(), canned(tmp_path))
+    line = next(line for line in lines if line.startswith("least margin ") and headroom.PLACES[state] + "," in line)
+    assert line.startswith(f"least margin {expected[0]} {headroom.PLACES[state]},")
+    assert line.endswith(f"margin {expected[1]:.1f} mV")
+
+
+def test_summary_lists_every_device_in_every_state(tmp_path):
+    headroom.judge(probe_devices(), canned(tmp_path), tmp_path / "summary.csv")
     rows = (tmp_path / "summary.csv").read_text().splitlines()
-    assert len(rows) == 1 + 4 * 2
+    assert len(rows) == 1 + 4 * 4
     assert "xprobe.xcap,sky130_fd_pr__nfet_01v8,idle,0,0.05,0,-50.00,drain and source on one net" in rows
+    assert "xprobe.xload,sky130_fd_pr__pfet_01v8_lvt,leak,-0.26,0.19,-6e-05,70.00," in rows
+    assert "xprobe.xsink,sky130_fd_pr__nfet_01v8,reset,0.35,0.15,5e-05,200.00," in rows
 
 
 # Worst device and state
@@ -77,29 +109,48 @@ def test_summary_lists_every_device_in_both_states(tmp_path):
 FIRST, SECOND = device("xfirst"), device("xsecond")
 
 
+def states_of(margins):
+    """Readings of every state from {path: (idle, peak, leak, reset) margins in mV}."""
+    return {state: {path: reading(values[index]) for path, values in margins.items()}
+            for index, state in enumerate(headroom.STATES)}
+
+
 @pytest.mark.parametrize("order", [(FIRST, SECOND), (SECOND, FIRST)], ids=["first_listed", "second_listed"])
 @pytest.mark.parametrize("margins, expected", [
-    ({"xfirst": (60, 80), "xsecond": (70, 90)}, ("xfirst", "idle")),
-    ({"xfirst": (80, 60), "xsecond": (70, 90)}, ("xfirst", "peak")),
-    ({"xfirst": (80, 90), "xsecond": (70, 65)}, ("xsecond", "peak")),
-    ({"xfirst": (80, 90), "xsecond": (-20, 70)}, ("xsecond", "idle")),
+    ({"xfirst": (60, 80, 90, 95), "xsecond": (70, 90, 85, 99)}, ("xfirst", "idle")),
+    ({"xfirst": (80, 60, 90, 95), "xsecond": (70, 90, 85, 99)}, ("xfirst", "peak")),
+    ({"xfirst": (80, 90, 95, 95), "xsecond": (70, 65, 85, 99)}, ("xsecond", "peak")),
+    ({"xfirst": (80, 90, 95, 95), "xsecond": (-20, 70, 85, 99)}, ("xsecond", "idle")),
+    ({"xfirst": (80, 90, 55, 95), "xsecond": (70, 65, 60, 99)}, ("xfirst", "leak")),
+    ({"xfirst": (80, 90, 60, 95), "xsecond": (70, 65, 55, 99)}, ("xsecond", "leak")),
+    ({"xfirst": (80, 90, 95, 40), "xsecond": (70, 65, 85, 45)}, ("xfirst", "reset")),
+    ({"xfirst": (80, 90, 95, 45), "xsecond": (70, 65, 85, 40)}, ("xsecond", "reset")),
+    ({"xfirst": (80, 90, 52, 51), "xsecond": (70, 65, 85, 99)}, ("xfirst", "reset")),
+    ({"xfirst": (80, 90, 51, 52), "xsecond": (70, 65, 85, 99)}, ("xfirst", "leak")),
 ])
 def test_worst_is_the_least_margin_over_devices_and_states(order, margins, expected):
-    idle = {path: reading(pair[0]) for path, pair in margins.items()}
-    peak = {path: reading(pair[1]) for path, pair in margins.items()}
-    worst, counted, skipped = headroom.worst_of(list(order), idle, peak)
+    worst, counted, skipped = headroom.worst_of(list(order), states_of(margins))
     assert (worst.device.path, worst.state) == expected
-    assert worst.margin_mv == pytest.approx(min(min(pair) for pair in margins.values()), abs=1e-9)
+    assert worst.margin_mv == pytest.approx(min(min(values) for values in margins.values()), abs=1e-9)
     assert len(counted) == 2 and not skipped
+
+
+def test_device_off_in_normal_operation_is_not_judged_with_rst_high():
+    sense = device("xsense")
+    margins = {"xfirst": (80, 90, 85, 95), "xsense": (100, 100, 100, -40)}
+    states = states_of(margins)
+    for state in ("idle", "peak"):
+        states[state]["xsense"] = reading(100, current=0.2e-9)
+    worst, counted, skipped = headroom.worst_of([FIRST, sense], states)
+    assert (worst.device.path, worst.state) == ("xfirst", "idle")
+    assert skipped == [(sense, "under 1 nA idle and at the peak")]
 
 
 # Which devices count
 
 def test_capacitor_and_device_without_current_are_left_out(tmp_path):
     devices = probe_devices()
-    idle, idle_out = headroom.idle_state(headroom.read_table(CASES / "idle.txt"), devices)
-    peak, _, _ = headroom.peak_state(headroom.read_table(CASES / "peak.txt"), devices, idle_out)
-    _, counted, skipped = headroom.worst_of(devices, idle, peak)
+    _, counted, skipped = headroom.worst_of(devices, canned_states(devices))
     assert [item.path for item in counted] == ["xprobe.xsink", "xprobe.xload"]
     assert {item.path: reason for item, reason in skipped} == {
         "xprobe.xcap": "drain and source on one net",
@@ -130,7 +181,7 @@ def test_triode_device_of_the_bias_is_left_out_by_name():
 def test_everything_left_out_is_refused():
     capacitor = device("xcap", "d", "g", "d")
     with pytest.raises(headroom.HeadroomError, match="no device is left"):
-        headroom.worst_of([capacitor], {"xcap": reading(100)}, {"xcap": reading(100)})
+        headroom.worst_of([capacitor], {"idle": {"xcap": reading(100)}, "peak": {"xcap": reading(100)}})
 
 
 # Devices found by structure
@@ -212,9 +263,9 @@ def probe_deck(folder, devices):
 def test_probe_run_reads_the_forced_drain_voltages(tmp_path):
     devices = probe_devices()
     deck = probe_deck(tmp_path, devices)
-    headroom.simulate(deck)
+    log = headroom.simulate(deck)
     idle, idle_out = headroom.idle_state(headroom.read_table(tmp_path / headroom.IDLE_TABLE), devices)
-    peak, time, step = headroom.peak_state(headroom.read_table(tmp_path / headroom.PEAK_TABLE), devices, idle_out)
+    peak, time, step, _ = headroom.peak_state(headroom.read_table(tmp_path / headroom.PEAK_TABLE), devices, idle_out)
     assert time == pytest.approx(1.4e-6, rel=1e-6)
     assert step == pytest.approx(0.4, abs=1e-6)
     assert idle["xprobe.xsink"].vds == pytest.approx(0.6, abs=1e-6)
@@ -222,10 +273,29 @@ def test_probe_run_reads_the_forced_drain_voltages(tmp_path):
     assert abs(idle["xprobe.xload"].vds) == pytest.approx(1.2, abs=1e-6)
     assert abs(peak["xprobe.xload"].vds) == pytest.approx(0.8, abs=1e-6)
 
-    worst, counted, skipped = headroom.worst_of(devices, idle, peak)
-    margins = [state[item.path].margin for state in (idle, peak) for item in counted]
+    # OUT rises by 0.4 V in the calibration too, which reads as 75 fF and the top code
+    assert headroom.TRIM_CODE.findall(log) == ["7"]
+    leak = headroom.peak_state(headroom.read_table(tmp_path / headroom.LEAK_TABLE), devices, idle_out)[0]
+    reset = headroom.idle_state(headroom.read_table(tmp_path / headroom.RESET_TABLE), devices, "reset")[0]
+    assert leak["xprobe.xsink"].vds == pytest.approx(1.0, abs=1e-6)
+    assert reset["xprobe.xsink"].vds == pytest.approx(0.6, abs=1e-6)
+
+    states = {"idle": idle, "peak": peak, "leak": leak, "reset": reset}
+    worst, counted, skipped = headroom.worst_of(devices, states)
+    margins = [state[item.path].margin for state in states.values() for item in counted]
     assert worst.reading.margin == min(margins)
     assert {item.path for item, _ in skipped} == {"xprobe.xcap", "xprobe.xoff"}
+
+
+def test_probe_without_a_calibration_step_fails_the_run(tmp_path):
+    deck = probe_deck(tmp_path, probe_devices())
+    flat = tmp_path / "probe.spice"
+    flat.write_text((CASES / "probe.spice").read_text().replace("1.4u 1.0 3u 0.9", "1.4u 0.62 3u 0.61"))
+    deck.write_text(deck.read_text().replace(str(CASES / "probe.spice"), str(flat)))
+    with pytest.raises(headroom.HeadroomError, match="ngspice failed"):
+        headroom.simulate(deck)
+    assert "the calibration pulse did not arrive" in (tmp_path / headroom.LOG).read_text()
+    assert not (tmp_path / headroom.LEAK_TABLE).exists()
 
 
 def test_device_absent_from_the_circuit_fails_the_run(tmp_path):
@@ -268,31 +338,44 @@ def drop_device_columns(name):
     return edit
 
 
-@pytest.mark.parametrize("edit_idle, edit_peak, message", [
-    (lambda lines: [], None, "is empty"),
-    (lambda lines: lines[:1], None, "has no values"),
-    (lambda lines: lines[1:], None, "vector names"),
-    (replace_field(1, 4, "1.2.3"), None, "line 2 is not numeric"),
-    (None, replace_field(5, 2, "nan"), "line 6 is not numeric"),
-    (None, lambda lines: lines[:3] + [lines[3].rsplit(None, 1)[0]] + lines[4:], "line 4 has 13 values for 14 names"),
-    (None, drop_device_columns("xload"), "no column @m.xprobe.xload"),
-    (drop_device_columns("xsink"), None, "no column @m.xprobe.xsink"),
-    (replace_field(1, 1, "0.7"), None, "OUT idles 100.0 mV from VREF"),
-    (lambda lines: lines + lines[1:], None, "not the one of an operating point"),
-    (None, lambda lines: lines[:-1], "stopped at 2.000 us"),
-    (None, replace_field(-1, 1, "1.1"), "still rising"),
-    (None, small_pulse, "rose by only 50.0 mV"),
+@pytest.mark.parametrize("state, edit, message", [
+    ("idle", lambda lines: [], "is empty"),
+    ("idle", lambda lines: lines[:1], "has no values"),
+    ("idle", lambda lines: lines[1:], "vector names"),
+    ("idle", replace_field(1, 4, "1.2.3"), "line 2 is not numeric"),
+    ("peak", replace_field(5, 2, "nan"), "line 6 is not numeric"),
+    ("peak", lambda lines: lines[:3] + [lines[3].rsplit(None, 1)[0]] + lines[4:], "line 4 has 13 values for 14 names"),
+    ("peak", drop_device_columns("xload"), "no column @m.xprobe.xload"),
+    ("idle", drop_device_columns("xsink"), "no column @m.xprobe.xsink"),
+    ("idle", replace_field(1, 1, "0.7"), "OUT sits 100.0 mV from VREF idle"),
+    ("idle", lambda lines: lines + lines[1:], "not the one of an operating point"),
+    ("peak", lambda lines: lines[:-1], "stopped at 2.000 us"),
+    ("peak", replace_field(-1, 1, "1.1"), "still rising"),
+    ("peak", small_pulse, "rose by only 50.0 mV"),
+    ("leak", lambda lines: lines[:-2], "stopped at 1.600 us"),
+    ("leak", replace_field(-1, 1, "1.1"), "still rising"),
+    ("leak", small_pulse, "rose by only 50.0 mV"),
+    ("leak", drop_device_columns("xsink"), "no column @m.xprobe.xsink"),
+    ("leak", replace_field(4, 5, "inf"), "line 5 is not numeric"),
+    ("reset", replace_field(1, 1, "0.5"), "OUT sits -100.0 mV from VREF with RST high"),
+    ("reset", lambda lines: lines + lines[1:], "not the one of an operating point"),
+    ("reset", drop_device_columns("xload"), "no column @m.xprobe.xload"),
+    ("reset", lambda lines: lines[:1], "has no values"),
 ])
-def test_garbled_tables_are_refused(tmp_path, edit_idle, edit_peak, message):
+def test_garbled_tables_are_refused(tmp_path, state, edit, message):
     with pytest.raises(headroom.HeadroomError, match=re.escape(message)):
-        headroom.judge(probe_devices(), *canned(tmp_path, edit_idle, edit_peak))
+        headroom.judge(probe_devices(), canned(tmp_path, **{state: edit}))
 
 
-def test_missing_table_is_refused(tmp_path):
-    idle, peak = canned(tmp_path)
-    peak.unlink()
+@pytest.mark.parametrize("state", headroom.STATES)
+def test_missing_table_is_refused(tmp_path, state):
+    paths = canned(tmp_path)
+    paths[state].unlink()
     with pytest.raises(headroom.HeadroomError, match="does not exist"):
-        headroom.judge(probe_devices(), idle, peak)
+        headroom.judge(probe_devices(), paths)
+    del paths[state]
+    with pytest.raises(headroom.HeadroomError, match=f"no table for {state}"):
+        headroom.judge(probe_devices(), paths)
 
 
 # Command
@@ -339,13 +422,14 @@ def test_command_outside_signoff_fails():
 
 
 def test_command_prints_one_figure_and_names_the_worst(tmp_path, monkeypatch, capsys):
-    idle, peak = canned(tmp_path)
-    monkeypatch.setattr(headroom, "measure", lambda *arguments: headroom.judge(probe_devices(), idle, peak))
+    paths = canned(tmp_path)
+    monkeypatch.setattr(headroom, "measure", lambda *arguments: headroom.judge(probe_devices(), paths, trim_code=4))
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.setenv(name, str(tmp_path))
     assert headroom.main() == 0
     lines = capsys.readouterr().out.splitlines()
     figures = [match.groups() for match in map(FIGURE.match, lines) if match]
-    assert figures == [("margin_mv", "90.00")]
-    assert "headroom: worst device xprobe.xsink at the peak, vds 0.2500 V, vdsat 0.1600 V, margin 90.0 mV" in lines
+    assert figures == [("margin_mv", "70.00")]
+    assert ("headroom: worst device xprobe.xload at the 60 fC peak at the trimmed code with 300 pA of leakage, "
+            "vds -0.2600 V, vdsat 0.1900 V, margin 70.0 mV") in lines
     assert all("=" not in line for line in lines if not line.startswith("margin_mv"))
