@@ -16,4 +16,4 @@ if __name__ == "__main__":
     except pulse.MeasureError as error:
         print(f"pulse_feedback: Mf's current not found: {error}", file=sys.stderr)
         sys.exit(1)
-    print(f"Mf current: {len(into)} devices with their source on IN, {len(out_of)} with their drain on it")
+    print(f"Mf current: {len(into)} MOS with the source on IN, {len(out_of)} with the drain on IN")

@@ -67,7 +67,7 @@ NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 TRIM_CODE = re.compile(r"^calibration: trim code (\d+)\s*$", re.M)
 
 STIMULUS = """\
-.param charge=60f
+.param charge=$charge
 
 * sensor with its leakage, 10 ns charge pulse pulled out of IN
 CDET in vref 10p
@@ -216,7 +216,7 @@ def deck_text(header, netlist, devices, root=ROOT):
 
 
 def stimulus():
-    return Template(STIMULUS).substitute(start=f"{PULSE_START:g}")
+    return Template(STIMULUS).substitute(charge=f"{CHARGE:g}", start=f"{PULSE_START:g}")
 
 
 def pulse_vector(charge):
@@ -386,15 +386,15 @@ def describe(worst):
             f"margin {worst.margin_mv:.1f} mV")
 
 
-def judge(devices, paths, summary_path=None, trim_code=None):
+def judge(devices, tables, summary_path=None, trim_code=None):
     """The worst device and state from the run's tables, {state: path}, and the lines to print."""
-    missing = [state for state in STATES if state not in paths]
+    missing = [state for state in STATES if state not in tables]
     if missing:
         raise HeadroomError(f"no table for {', '.join(missing)}")
-    idle, idle_out = idle_state(read_table(paths["idle"]), devices)
-    peak, peak_time, step, _ = peak_state(read_table(paths["peak"]), devices, idle_out)
-    leak, leak_time, leak_step, leak_top = peak_state(read_table(paths["leak"]), devices, idle_out)
-    reset, reset_out = idle_state(read_table(paths["reset"]), devices, "reset")
+    idle, idle_out = idle_state(read_table(tables["idle"]), devices)
+    peak, peak_time, step, _ = peak_state(read_table(tables["peak"]), devices, idle_out)
+    leak, leak_time, leak_step, leak_top = peak_state(read_table(tables["leak"]), devices, idle_out)
+    reset, reset_out = idle_state(read_table(tables["reset"]), devices, "reset")
     states = {"idle": idle, "peak": peak, "leak": leak, "reset": reset}
     worst, counted, skipped = worst_of(devices, states)
     if summary_path:
@@ -439,8 +439,8 @@ def measure(folder, header, netlist, root=ROOT):
     codes = TRIM_CODE.findall(log)
     if len(codes) != 1:
         raise HeadroomError(f"the run printed {len(codes)} trim codes, not one")
-    paths = {state: deck.with_name(table) for state, table in TABLES.items()}
-    return judge(devices, paths, deck.with_name(SUMMARY), int(codes[0]))
+    tables = {state: deck.with_name(table) for state, table in TABLES.items()}
+    return judge(devices, tables, deck.with_name(SUMMARY), int(codes[0]))
 
 
 def main():

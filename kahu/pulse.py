@@ -26,7 +26,6 @@ FEEDBACK_BLOCK = "kahu_feedback"
 FEEDBACK_PORT = "in"
 FEEDBACK_FILE = "pulse_feedback.txt"
 FEEDBACK_VECTOR = "mf_current"
-FEEDBACK_SCRIPT = "feedback_port.cir"
 
 # Mf takes about 1 nA for 3 us after a 30 fC pulse. A removed charge of half
 # the pulse's or more means the current vector is not Mf's.
@@ -114,11 +113,11 @@ def read_step(time, out, what="pulse"):
 
 def removed_charge(feedback_time, current, at):
     """Charge that Mf took from OUT between the pulse and each instant, over its pre-pulse current."""
-    measure_window = (BASE_WINDOW[0], max(REFERENCE_TIME, np.max(at)))
-    if feedback_time[0] > measure_window[0] or feedback_time[-1] < measure_window[1]:
+    needed = (BASE_WINDOW[0], max(REFERENCE_TIME, np.max(at)))
+    if feedback_time[0] > needed[0] or feedback_time[-1] < needed[1]:
         raise MeasureError(f"{FEEDBACK_FILE} runs from {feedback_time[0] * 1e6:.4g} us to "
-                           f"{feedback_time[-1] * 1e6:.4g} us, short of {measure_window[0] * 1e6:.4g} "
-                           f"to {measure_window[1] * 1e6:.4g} us")
+                           f"{feedback_time[-1] * 1e6:.4g} us, short of {needed[0] * 1e6:.4g} "
+                           f"to {needed[1] * 1e6:.4g} us")
     base_current = measure.mean(feedback_time, current, *BASE_WINDOW, what="Mf current base")
     excess = current - base_current
     cumulative = np.concatenate(([0.0], np.cumsum((excess[1:] + excess[:-1]) / 2 * np.diff(feedback_time))))
@@ -129,8 +128,8 @@ def removed_charge(feedback_time, current, at):
 
 def correct(time, out, step, feedback_time, current, charge=PULSE_CHARGE):
     """OUT + (1/Cf) times the charge Mf removed, with Cf the pulse's charge over the corrected step at 3 us."""
-    removed, base_current = removed_charge(feedback_time, current, time)
-    removed_at_reference = float(removed_charge(feedback_time, current, np.array([REFERENCE_TIME]))[0][0])
+    removed, base_current = removed_charge(feedback_time, current, np.append(time, REFERENCE_TIME))
+    removed, removed_at_reference = removed[:-1], float(removed[-1])
     if not removed_at_reference > 0:
         raise MeasureError(f"Mf adds {-removed_at_reference * 1e15:.4g} fC to OUT in the 3 us after the pulse "
                            "instead of taking charge away, so its current has the wrong sign")
