@@ -1,25 +1,75 @@
 # Datasheet runs and plots, outside CI. Each run leaves its folder under
-# build/datasheet, and the plot script fails if one is missing.
+# build/datasheet with a run.txt naming its commit, target and netlist, and the
+# plot script fails if a folder or its run.txt is missing.
 
 DATASHEET_RUNS := build/datasheet
-DATASHEET_CORNERS := typical,slow_cold,slow_hot,fast_cold,fast_hot
+DATASHEET_JOBS ?= 4
+DATASHEET_CORNERS := typical,slow_cold,slow_hot,fast_cold,fast_hot,slow_hot_passives_low
+EXTRACTED := extracted core
+DATASHEET_TARGETS := histogram datasheet-pulse datasheet-noise datasheet-loop datasheet-inject \
+  datasheet-startup datasheet-supply datasheet-field datasheet-recovery datasheet-pins
 
-.PHONY: datasheet datasheet-runs datasheet-plots histogram
+.PHONY: datasheet datasheet-runs datasheet-plots $(DATASHEET_TARGETS)
+
+# run.txt of one run folder: $(1) folder, $(2) netlist
+define stamp
+@printf 'commit %s\ntarget %s\nnetlist %s\n' \
+  "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . || echo ' with uncommitted changes')" \
+  "$@" "$(2)" > $(DATASHEET_RUNS)/$(1)/run.txt
+endef
 
 # many pulses through the sequencer and the model, seeded noise sized from the noise bench
 histogram: build
 	$(SIGNOFF) sim doc/datasheet.toml histogram --corner typical --out $(DATASHEET_RUNS)/histogram -j 1
+	$(call stamp,histogram,model and sequencer)
+
+datasheet-pulse: build
+	$(SIGNOFF) sim signoff/kahu.toml pulse --corner $(DATASHEET_CORNERS) --samples 0 --out $(DATASHEET_RUNS)/pulse -j $(DATASHEET_JOBS)
+	$(call stamp,pulse,$(EXTRACTED))
 
 # The noise sweep runs past 10 pF, where the ENC row is not meant to hold, so
 # its missed row is not a failure of the target.
-datasheet-runs: build histogram
-	$(SIGNOFF) sim signoff/kahu.toml pulse --corner $(DATASHEET_CORNERS) --samples 0 --out $(DATASHEET_RUNS)/pulse -j 5
-	-$(SIGNOFF) sim signoff/kahu.toml noise --corner typical --at cdet=0,5p,10p,15p,20p --out $(DATASHEET_RUNS)/noise_cdet -j 5
-	$(SIGNOFF) sim signoff/kahu.toml loop --corner typical --at cdet=0,10p --out $(DATASHEET_RUNS)/loop -j 4
+datasheet-noise: build
+	-$(SIGNOFF) sim signoff/kahu.toml noise --corner $(DATASHEET_CORNERS) --at cdet=0,5p,10p,15p,20p --out $(DATASHEET_RUNS)/noise_cdet -j $(DATASHEET_JOBS)
+	$(call stamp,noise_cdet,$(EXTRACTED))
+
+# The bench runs every condition of both phase-margin rows, RST low and high,
+# and --at adds the test bus to the RST-high row, so the plot can pick the
+# worst of each.
+datasheet-loop: build
+	$(SIGNOFF) sim signoff/kahu.toml loop --corner $(DATASHEET_CORNERS) --at atb=0,1 --out $(DATASHEET_RUNS)/loop -j $(DATASHEET_JOBS)
+	$(call stamp,loop,$(EXTRACTED))
+
+datasheet-inject: build
 	$(SIGNOFF) sim signoff/kahu.toml inject --corner typical --samples 0 --out $(DATASHEET_RUNS)/inject -j 1
-	$(SIGNOFF) sim doc/datasheet.toml field --corner typical --out $(DATASHEET_RUNS)/field -j 3
+	$(call stamp,inject,$(EXTRACTED))
+
+datasheet-startup: build
+	$(SIGNOFF) sim signoff/kahu.toml startup --corner typical --out $(DATASHEET_RUNS)/startup -j 1
+	$(call stamp,startup,$(EXTRACTED))
+
+datasheet-supply: build
+	$(SIGNOFF) sim signoff/kahu.toml supply --corner $(DATASHEET_CORNERS) --out $(DATASHEET_RUNS)/supply -j $(DATASHEET_JOBS)
+	$(call stamp,supply,$(EXTRACTED))
+
+# leakage, pulse rate, overload and the decay ramp, at typical
+datasheet-field: build
+	$(SIGNOFF) sim doc/datasheet.toml field --corner typical --out $(DATASHEET_RUNS)/field -j 1
+	$(call stamp,field,$(EXTRACTED))
+
+# recovery after a clipped pulse train, at every corner
+datasheet-recovery: build
+	$(SIGNOFF) sim doc/datasheet.toml recovery --corner $(DATASHEET_CORNERS) --out $(DATASHEET_RUNS)/recovery -j $(DATASHEET_JOBS)
+	$(call stamp,recovery,$(EXTRACTED))
+
+# pin data: input capacitance, IBIAS compliance, RST width, INJ edges, test bus
+datasheet-pins: build
+	$(SIGNOFF) sim doc/datasheet.toml pins --corner $(DATASHEET_CORNERS) --out $(DATASHEET_RUNS)/pins -j $(DATASHEET_JOBS)
+	$(call stamp,pins,$(EXTRACTED))
+
+datasheet-runs: $(DATASHEET_TARGETS)
 
 datasheet-plots:
 	$(PYTHON) -m kahu.plots $(DATASHEET_RUNS) doc/plots
 
-datasheet: datasheet-runs datasheet-plots
+datasheet: datasheet-runs datasheet-plots layout-plot
