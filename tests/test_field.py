@@ -62,3 +62,65 @@ def test_recovery_time():
         field.recovery_time(time[time < 100e-6], out[time < 100e-6])
     with pytest.raises(ModelError):
         field.recovery_time(time, np.full_like(time, 0.3))
+
+
+def test_recovery_counted_from_the_last_pulse():
+    time = np.arange(0, 600e-6, 50e-9)
+    out = 0.3 + np.where(time >= 5e-6, np.clip(0.9 - 5e3 * (time - 195e-6), 0, 0.9), 0)
+    assert field.recovery_time(time, out, 5e-6, since=195e-6) == pytest.approx(0.898 / 5e3, abs=0.1e-6)
+    assert field.recovery_time(time, out, 5e-6) == pytest.approx(190e-6 + 0.898 / 5e3, abs=0.1e-6)
+    with pytest.raises(ModelError):
+        field.recovery_time(time, out, 5e-6, since=500e-6)
+
+
+def test_pulse_points_carry_the_charge():
+    points = np.array(field.pulse_points(60e-15, 10e-6, 20))
+    time, current = points[:, 0], points[:, 1]
+    assert np.all(np.diff(time) >= 0)
+    assert np.trapezoid(current, time) == pytest.approx(20 * 60e-15, rel=1e-9)
+    assert time[-1] == pytest.approx(5e-6 + 19 * 10e-6 + 10e-9)
+    with pytest.raises(ModelError):
+        field.pulse_points(60e-15, 10e-6, 0)
+    with pytest.raises(ModelError):
+        field.pulse_points(60e-15, 5e-9, 3)
+
+
+def test_first_clipped():
+    assert field.first_clipped([0.3, 0.29, 0.2, 0.1, 0.02]) == 4
+    assert field.first_clipped([0.3, 0.1, 0.29, 0.02]) == 2
+    assert field.first_clipped([0.3, 0.29, 0.28]) is None
+    with pytest.raises(ModelError):
+        field.first_clipped([])
+    with pytest.raises(ModelError):
+        field.first_clipped([-0.1, 0.2])
+
+
+def ramp(slope, step=0.3, start=5e-6, base=0.3):
+    """A step at `start` that falls at `slope` V/s and rounds off near the baseline."""
+    time = np.arange(0, start + step / slope + 40e-6, 20e-9)
+    height = np.where(time >= start, step - slope * (time - start), 0)
+    thermal = 0.025
+    return time, base + np.where(time >= start, thermal * np.log1p(np.expm1(np.clip(height, 0, None) / thermal)), 0)
+
+
+@pytest.mark.parametrize("slope", [5e3, 2e3])
+def test_ramp_slope_known_answer(slope):
+    time, out = ramp(slope)
+    found, step = field.ramp_slope(time, out)
+    assert found == pytest.approx(slope, rel=0.005)
+    assert step == pytest.approx(0.3, rel=1e-3)
+
+
+def test_ramp_slope_refuses_bad_runs():
+    time, out = ramp(5e3)
+    with pytest.raises(ModelError):
+        field.ramp_slope(time, out, span=(0.1, 0.25))
+    with pytest.raises(ModelError):
+        field.ramp_slope(time, 0.3 + (out - 0.3) * 0.5)
+    cut = time < 30e-6
+    with pytest.raises(ModelError):
+        field.ramp_slope(time[cut], out[cut])
+    with pytest.raises(ModelError):
+        field.ramp_slope(time, 0.6 - (out - 0.3))
+    with pytest.raises(ModelError):
+        field.ramp_slope(time[time >= 5e-6], out[time >= 5e-6])
