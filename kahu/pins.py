@@ -36,6 +36,13 @@ INJECT_AT = 10e-6
 INJECT_LENGTH = 4e-6
 VTEST_SOURCES = (100, 10e3)
 
+ENTRY_AT = 5e-6
+EXIT_AT = 60e-6
+EXIT_WAIT = 140e-6
+CLEAR = 4e-6
+# A false event is over once OUT stays within this of its baseline.
+QUIET_AGAIN = 2e-3
+
 BUS_ENABLE_AT = 5e-6
 BUS_PULSE_AT = 20e-6
 BUS_PULSE = 60e-15
@@ -124,6 +131,20 @@ set wr_vecnames
 alter rtest {source:g}
 tran 0.5n {stop:g} 0 2n
 wrdata inject.txt v(out) v(inj0) v(xdut.xinject.plate0) v(xdut.xinject.plate2)
+.endc
+.end
+"""
+
+TEST_MODE_DECK = """\
+* kahu pins: TEST_EN driven by hand, {case}
+{driven}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 5n {stop:g} 0 20n
+wrdata mode.txt v(out)
 .endc
 .end
 """
@@ -344,6 +365,44 @@ def run_inject(folder, header, netlist, vdd):
         return list(pool.map(one, VTEST_SOURCES))
 
 
+def excursion(time, out, baseline, edge, until, within=QUIET_AGAIN):
+    """Largest departure of OUT from its baseline after an edge, signed, and how long until it stays within `within`."""
+    inside = (time >= edge) & (time <= until)
+    if inside.sum() < 2:
+        raise ModelError("test mode: no samples after the edge")
+    away = out[inside] - baseline
+    largest = float(away[np.argmax(np.abs(away))])
+    return largest, settled_at(time, out, baseline, edge, until, within, "OUT after a TEST_EN edge")
+
+
+def run_test_mode(folder, header, netlist, vdd):
+    """TEST_EN raised and dropped with no reset, then with RST high for CLEAR from each edge."""
+    stop = EXIT_AT + EXIT_WAIT
+
+    def one(case):
+        run = Path(folder) / f"mode_{case}"
+        run.mkdir(exist_ok=True)
+        changes = {"test_en": [(ENTRY_AT, 1), (EXIT_AT, 0)]}
+        if case == "reset":
+            changes["rst"] = [(ENTRY_AT, 1), (ENTRY_AT + CLEAR, 0), (EXIT_AT, 1), (EXIT_AT + CLEAR, 0)]
+        drives = static_drives(vdd, IDLE, changes)
+        simulate(run, "mode.sp", TEST_MODE_DECK.format(driven=driven_part(header, netlist, drives),
+                                                        case="bare" if case == "bare" else "RST around each edge",
+                                                        stop=stop))
+        time, vectors = read_table(run / "mode.txt", ["v(out)"])
+        out = vectors["v(out)"]
+        try:
+            baseline = measure.mean(time, out, ENTRY_AT - 1e-6, ENTRY_AT, "baseline")
+        except measure.MeasureError as error:
+            raise ModelError(str(error)) from None
+        entry, entry_time = excursion(time, out, baseline, ENTRY_AT, EXIT_AT - 1e-6)
+        leave, leave_time = excursion(time, out, baseline, EXIT_AT, stop - 1e-6)
+        return {"entry_v": entry, "entry_s": entry_time, "exit_v": leave, "exit_s": leave_time}
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        return dict(zip(("bare", "reset"), pool.map(one, ("bare", "reset"))))
+
+
 def run_bus(folder, header, netlist, vdd):
     run = Path(folder) / "bus"
     run.mkdir(exist_ok=True)
@@ -375,14 +434,14 @@ def main():
     try:
         folder, header, netlist, vdd = spice.run_environment("SIGNOFF_VDD")
         vdd = float(vdd)
-        parts = (run_capacitance, run_reset, run_inject, run_bus)
+        parts = (run_capacitance, run_reset, run_inject, run_bus, run_test_mode)
         with ThreadPoolExecutor(min(WORKERS, len(parts))) as pool:
             done = [pool.submit(part, folder, header, netlist, vdd) for part in parts]
-            capacitance, reset, inject, bus = (future.result() for future in done)
+            capacitance, reset, inject, bus, mode = (future.result() for future in done)
     except (ModelError, spice.SpiceError, OSError, ValueError) as error:
         print(f"pins: no figure, {error}", file=sys.stderr)
         return 1
-    results = {"capacitance": capacitance, "reset": reset, "inject": inject, "bus": bus}
+    results = {"capacitance": capacitance, "reset": reset, "inject": inject, "bus": bus, "test_mode": mode}
     Path(folder, "pins.json").write_text(json.dumps(results, indent=1))
     for pin, value in capacitance["capacitance_f"].items():
         print(f"pin_capacitance_{pin}_ff = {value * 1e15:.3f}")
@@ -400,6 +459,9 @@ def main():
     print(f"bus_on_resistance_ohm = {bus['on_resistance_max_ohm']:.1f}")
     print(f"bus_enable_settle_ns = {bus['enable_settle_s'] * 1e9:.1f}")
     print(f"bus_step_settle_ns = {bus['step_settle_s'] * 1e9:.1f}")
+    for case, data in mode.items():
+        print(f"pins: TEST_EN by hand, {case}: entry {data['entry_v'] * 1e3:.1f} mV for {data['entry_s'] * 1e6:.1f} us, "
+              f"exit {data['exit_v'] * 1e3:.1f} mV for {data['exit_s'] * 1e6:.1f} us")
     return 0
 
 

@@ -329,6 +329,13 @@ def figures_page(runs, enc, loop_marks, settle, ramp, recovered, pins, supply):
                                "RST to OUT within 2 mV (us)", "Plate fall / rise (ns)", "INJ to plate (ns)",
                                "Code 7 step, VTEST behind 10 kohm against 100 ohm (%)", "Bus on resistance (ohm)",
                                "ATB within 1 mV after enable (ns)", "ATB within 0.3 mV after 60 fC (ns)"], pin_rows)
+    mode_rows = []
+    for corner, data in pins.items():
+        for case, mode in data["test_mode"].items():
+            mode_rows.append((corner, case, f"{mode['entry_v'] * 1e3:.0f}", f"{mode['entry_s'] * 1e6:.1f}",
+                              f"{mode['exit_v'] * 1e3:.0f}", f"{mode['exit_s'] * 1e6:.1f}"))
+    section("TEST_EN by hand", ["pins"], ["Corner", "RST", "Entry (mV)", "Entry (us)", "Exit (mV)", "Exit (us)"],
+            mode_rows)
     capacitance = pins["typical"]["capacitance"]["capacitance_f"]
     section("Digital pin capacitance at typical", ["pins"], ["Pin", "fF"],
             [(pin, f"{value * 1e15:.2f}") for pin, value in capacitance.items()])

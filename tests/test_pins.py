@@ -64,3 +64,15 @@ def test_on_resistance():
         pins.on_resistance(levels, -1e-3 / resistance)
     with pytest.raises(ModelError):
         pins.on_resistance(levels[levels < 0.5], 1e-3 / resistance[levels < 0.5])
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_excursion_signed_with_its_duration(sign):
+    time = np.arange(0, 100e-6, 10e-9)
+    out = 0.3 + sign * np.where(time >= 10e-6, 0.25 * np.exp(-(time - 10e-6) / 4e-6), 0.0)
+    out += np.where(time >= 10e-6, -sign * 0.01 * np.exp(-(time - 10e-6) / 0.1e-6), 0.0)
+    largest, duration = pins.excursion(time, out, 0.3, 10e-6, 99e-6)
+    assert largest == pytest.approx(sign * 0.24, abs=0.005)
+    assert duration == pytest.approx(4e-6 * np.log(0.25 / 2e-3), rel=0.01)
+    with pytest.raises(ModelError):
+        pins.excursion(time, out, 0.3, 10e-6, 20e-6)
