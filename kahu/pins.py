@@ -424,7 +424,7 @@ def run_bus(folder, header, netlist, vdd):
         raise ModelError(str(error)) from None
     enabled = (time >= BUS_ENABLE_AT) & (time <= BUS_PULSE_AT)
     enable = settled_at(time, gap, 0.0, BUS_ENABLE_AT, BUS_PULSE_AT - 10e-9, BUS_SETTLED[0], "ATB after enable")
-    step = settled_at(time, gap, 0.0, BUS_PULSE_AT, stop, BUS_SETTLED[1], "ATB after 60 fC")
+    step = settled_at(time, gap, 0.0, BUS_PULSE_AT, stop - 0.1e-6, BUS_SETTLED[1], "ATB after 60 fC")
     return {"on_resistance_max_ohm": highest, "on_resistance_min_ohm": lowest,
             "enable_settle_s": enable, "enable_out_dip_v": float(out[enabled].min() - idle),
             "step_settle_s": step}
