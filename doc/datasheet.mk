@@ -6,6 +6,8 @@ DATASHEET_RUNS := build/datasheet
 DATASHEET_JOBS ?= 4
 DATASHEET_CORNERS := typical,slow_cold,slow_hot,fast_cold,fast_hot,slow_hot_passives_low
 EXTRACTED := extracted core
+# what a run never reads, left out of the stamp's check for local changes
+DOCUMENTS := ':(exclude)*.md' ':(exclude)doc/plots' ':(exclude)doc/*.png'
 # commas inside a $(call) argument must come from a variable
 NOISE_SENSORS := cdet=0,5p,10p,15p,20p
 BUS_STATES := atb=0,1
@@ -19,7 +21,7 @@ DATASHEET_TARGETS := histogram datasheet-pulse datasheet-noise datasheet-loop da
 define run
 @mkdir -p $(DATASHEET_RUNS)/stamps
 @printf 'commit %s\ntarget %s\nnetlist %s\n' \
-  "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . || echo ' with uncommitted changes')" \
+  "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . $(DOCUMENTS) || echo ' with uncommitted changes')" \
   "$@" "$(2)" > $(DATASHEET_RUNS)/stamps/$(1).txt
 $(3)
 @mv $(DATASHEET_RUNS)/stamps/$(1).txt $(DATASHEET_RUNS)/$(1)/run.txt
