@@ -8,7 +8,9 @@ RREF vref_source vref 100
 .param vtest_level = 0.85
 VTESTSOURCE vtest_source 0 {vtest_level}
 RTEST vtest_source vtest 100
-IBIAS ibias 0 10u
+* IBIAS is specified as 10 uA +/- 5 %; rows move it through ibias_level.
+.param ibias_level = 10u
+IBIAS ibias 0 {ibias_level}
 RBIAS ibias 0 10Meg
 
 * next stage and test bus pad

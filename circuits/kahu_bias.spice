@@ -6,12 +6,13 @@
 * L = 2 keeps Vov near 0.25 V so the stage-2 load has headroom at 1.62 V
 XPREF IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* VBP line filter, 1 Mohm and 27 pF put the corner near 6 kHz
+* VBP line filter, 2 Mohm and 27 pF put the corner near 3 kHz; the larger
+* resistor halves its own thermal noise current into the tail's gate
 * The tail's current noise reaches IN through the input pair's gate
 * capacitance now that the pair's well sits on the tail, so this line must be
 * quiet inside the shaper's band. Eight 20/20 units, the largest MOS
 * capacitor that the kit's models cover.
-XRBP IBIAS VBP VSS sky130_fd_pr__res_high_po w=0.35 l=1075
+XRBP IBIAS VBP VSS sky130_fd_pr__res_high_po w=0.35 l=2150
 XCBP1 VDD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCBP2 VDD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCBP3 VDD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -23,8 +24,8 @@ XCBP8 VDD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 p
 
 * 10 uA into the sink diode
 XPN VBN_RAW VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* one 10 uA unit of the stage-1 sinks, whose 422/8 carry 560 uA
-XNDIODE VBN_RAW VBN_RAW VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=8 ad=2.175 as=2.175 pd=15.58 ps=15.58
+* one 10 uA unit of the stage-1 sinks, whose 830/12 carry about 740 uA
+XNDIODE VBN_RAW VBN_RAW VSS VSS sky130_fd_pr__nfet_01v8 w=11.25 l=12 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
 
 * VBN line filter, corner near 6 kHz as for VBP
 XRBN VBN_RAW VBN VSS sky130_fd_pr__res_high_po w=0.35 l=1075
@@ -37,17 +38,34 @@ XCBN6 VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 p
 XCBN7 VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCBN8 VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* NMOS cascode line, a long diode of the sinks' kind puts the folding nodes
-* near 0.35 V
-XPNC VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XNCASC VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* NMOS cascode line, a replica of one sink under one NMOS cascode, referred
+* to VSS, so that the folding nodes follow the sinks' own Vdsat and not the
+* pair: 0.34 V at slow_cold to 0.41 V at fast_hot, about 0.1 V above the sinks'
+* Vdsat at every corner. 10 uA from a VBP unit.
+XPNC VBNC_RAW VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Cascode replica, the stage-1 cascodes' L = 2 at about their current
+* density (64 um at 73 uA is 8.8 um at 10 uA; 7 um runs a little denser).
+XNCR VBNC_RAW VBNC_RAW NCMID VSS sky130_fd_pr__nfet_01v8 w=7 l=2 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* Sink replica, the sinks' L = 12 at a third of the diode's width, in triode
+* by design with its gate on VBNC_RAW; its drop sets the folding nodes.
+XNSR NCMID VBNC_RAW VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=12 ad=1.015 as=1.015 pd=7.58 ps=7.58
+
+* VBNC line filter, 1 Mohm and four 20/20 units (about 13 pF), a corner
+* near 12 kHz, so the replica's noise stays out of the cascodes
+XRBNC VBNC_RAW VBNC VSS sky130_fd_pr__res_high_po w=0.35 l=1075
+XCBNC1 VSS VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCBNC2 VSS VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCBNC3 VSS VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCBNC4 VSS VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * PMOS cascode line, a replica of a mirror top (XPCT) above a replica of the
 * PMOS cascode (XPCC), each near its own current density, so the line follows
-* both devices. XPCT sits at the edge of triode by design.
-XPCT PCMID VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=13.58 ps=13.58
+* both devices. XPCT sits at the edge of triode by design. At W = 6 the PMOS
+* cascodes kept only 55 mV above Vdsat at fast_hot with the 1.32 mA tail; W = 7
+* shares the drop so the least of tail, cascodes and tops is about 80 mV.
+XPCT PCMID VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=4 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XPCC VBPC VBPC PCMID VDD sky130_fd_pr__pfet_01v8_lvt w=17 l=0.5 ad=4.93 as=4.93 pd=34.58 ps=34.58
-XNPC VBPC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=8 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XNPC VBPC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=11.25 l=12 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
 
 * follower sink line, low Vov so OUT can idle at 0.3 V
 XPNF VBNF VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -57,7 +75,7 @@ XNFDIODE VBNF VBNF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.
 * Each step mirrors ten units onto one at the same current density, so its
 * ratio holds at every corner and inversion level. A copy of the sink diode
 * sets the 10 uA.
-XNFEED FEED10U VBN VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=8 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XNFEED FEED10U VBN VSS VSS sky130_fd_pr__nfet_01v8 w=11.25 l=12 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
 
 * 1 uA step, PMOS units 2/4
 XPFEEDA1 FEED10U FEED10U VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -108,16 +126,21 @@ XPFEEDC IREP FEED100N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd
 * microseconds after each release.
 XINVR RST VSS VSS VDD VDD RST_B sky130_fd_sc_hd__inv_1
 XBUFR RST_B VSS VSS VDD VDD RST_D sky130_fd_sc_hd__inv_1
-* Both lines sit between 0.5 and 0.9 V, where only an NMOS switch conducts.
+* VBP sits at 0.31 to 0.78 V, VBN at 0.80 to 0.84 V and VBNC near 1.13 V
+* (schematic, corners), where only an NMOS switch conducts. The VBN and
+* VBNC switches are lvt: a standard device has 48 kohm at slow_cold on VBN.
 XBYPASSP IBIAS RST_D VBP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XBYPASSN VBN_RAW RST_D VBN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBYPASSN VBN_RAW RST_D VBN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBYPASSNC VBNC_RAW RST_D VBNC VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Boost of about 65 nA from one short device, whose 40 um2 of gate is an
 * eighth of what ten mirror units would hang on the 100 nA node. That node
 * charges its gates from 100 nA at power-on, so the boost starts about 5 us
 * earlier in the reset. The boost needs no accurate ratio.
 XPBOOST BOOST FEED100N VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XLIMIT BOOSTON SENSE_B BOOST VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBOOST IREP RST_B BOOSTON VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* L = 1 on both switches: at minimum length they leaked 0.21 nA into IREP at
+* fast_hot while off, 2 % of the feed.
+XLIMIT BOOSTON SENSE_B BOOST VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBOOST IREP RST_B BOOSTON VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * replica level sense
 * The sense device sits on VREF like a replica leg and is as strong as about

@@ -36,9 +36,14 @@ PLACES = {
 LEAST_CURRENT = 1e-9
 
 # The top device of the PMOS cascode line sits at the edge of triode by design,
-# so that the line follows the first stage's top sources. The bias block is
-# never drawn, so its device names hold in every run.
-TRIODE_BY_DESIGN = {"xdut.xbias.xpct": "top of the PMOS cascode line, at the edge of triode by design"}
+# so that the line follows the first stage's top sources, and the sink replica
+# at the foot of the NMOS cascode line is in triode by design, so that its drop
+# sets the folding nodes. The bias block is never drawn, so its device names
+# hold in every run.
+TRIODE_BY_DESIGN = {
+    "xdut.xbias.xpct": "top of the PMOS cascode line, at the edge of triode by design",
+    "xdut.xbias.xnsr": "sink replica of the NMOS cascode line, in triode by design",
+}
 
 # Stimulus and checks
 PULSE_START = 1e-6
@@ -161,7 +166,7 @@ def left_out(device, idle, peak):
     net (a MOS capacitor or a shorted dummy), when its gate is on its source (a
     dummy held off), or when it carries under LEAST_CURRENT both idle and at
     the peak (any other dummy, and the switches and sense devices that only
-    conduct while RST is high). The one exception by name is TRIODE_BY_DESIGN,
+    conduct while RST is high). The exceptions by name are TRIODE_BY_DESIGN,
     in the bias block, which is never drawn. Every other device counts, and is
     judged in every state.
     """

@@ -381,9 +381,9 @@ ISLAND_SPACE = 0.27
 TAP_WIDTH = 0.5
 RING_GAP = 1.5
 WELL_AROUND_TAP = 0.18
-BLOCK_SPACE = 1.0
-WELL_SPACE = 2.0
-EXIT = 1.0
+GUARD_GAP = 0.5
+BLOCK_SPACE = 0.5
+CHANNEL_GAP = 0.6
 PAD = LICON_SIZE / 2 + LI_AROUND_LICON
 STUB = LICON_SIZE / 2 + CUTS[MCON][5]
 
@@ -391,13 +391,17 @@ STUB = LICON_SIZE / 2 + CUTS[MCON][5]
 STRAP = (0.1, 0.55)
 GATE_LICON = 0.3
 GATE_LI = (0.22, 0.55)
-SPLIT_BUS = (0.75, 1.15)
-ZONE, SPLIT_ZONE = 0.75, 1.3
+ZONE = 0.75
+
+# The pair's gate nets run on metal at both edges of each row: one net on a met1 bus in the inner band, the other on
+# a met2 bus in the outer band, swapped at the other edge so that INP and INN are drawn alike.
+INNER_BUS = (0.75, 1.15)
+OUTER_BUS = (1.5, 1.9)
+PAIR_ZONE = 2.1
 
 # source and drain buses over the fingers, and the trunks beside the blocks
 BUS_MARGIN, BUS_SPACE, BUS_MAX = 0.2, 0.4, 2.0
 FEEDER = 0.4
-CHANNEL_GAP = 0.6
 TRUNK_WIDTH, TRUNK_PITCH, SUPPLY_TRUNK_WIDTH = 1.0, 1.5, 2.0
 
 # The input pair's n-well sits on its own tail. On VDD, body effect would move the tail with the supply, and the
@@ -412,9 +416,10 @@ class Row:
     pattern: str
     devices: dict
     islands: bool = False
-    dummies: bool = False
+    dummies: bool = True
     exit: int = -1
     lvt: bool = False
+    body: str = "VSS"
 
     @property
     def split(self):
@@ -422,13 +427,14 @@ class Row:
 
     @property
     def zone(self):
-        return SPLIT_ZONE if self.split else ZONE
+        return PAIR_ZONE if self.split else ZONE
 
     @property
     def length_drawn(self):
         if self.islands:
             island = 2 * ROW_END + 2 * self.length + FINGER_GAP
-            return len(self.pattern) * (island + ISLAND_SPACE) - ISLAND_SPACE
+            count = len(self.pattern) + (2 if self.dummies else 0)
+            return count * (island + ISLAND_SPACE) - ISLAND_SPACE
         gates = 2 * len(self.pattern) + (2 if self.dummies else 0)
         return 2 * ROW_END + gates * self.length + (gates - 1) * FINGER_GAP
 
@@ -439,23 +445,25 @@ NMOS_CASCODES = {"A": ("FOLDP", "VBNC", "MIRROR"), "B": ("FOLDN", "VBNC", "OUT")
 PAIR = {"A": ("TAIL", "INP", "FOLDP"), "B": ("TAIL", "INN", "FOLDN")}
 PMOS_CASCODES = {"A": ("TOPP", "VBPC", "MIRROR"), "B": ("TOPN", "VBPC", "OUT")}
 TOPS = {"A": ("VDD", "MIRROR", "TOPP"), "B": ("VDD", "MIRROR", "TOPN")}
+TAIL_CASCODE = {"A": ("TAILC", "VBPC", "TAIL")}
+TAIL_SOURCE = {"A": ("VDD", "VBP", "TAILC")}
 
-NMOS_ROWS = [
-    Row(21.1, 8, "ABABA", SINKS),
-    Row(21.1, 8, "BABAB", SINKS),
-    Row(21.1, 8, "ABABA", SINKS),
-    Row(21.1, 8, "BABAB", SINKS),
+# Sinks 2 x 830/12 in 32 fingers a side, ABBA and BAAB rows in turn, so both centroids meet in x and in y.
+NMOS_ROWS = [Row(25.94, 12, "ABBA" if row % 2 == 0 else "BAAB", SINKS) for row in range(8)] + [
     Row(16, 2, "ABBA", NMOS_CASCODES, islands=True),
 ]
-PAIR_ROWS = [Row(20, 0.5, "ABBA" * 12, PAIR, dummies=True, lvt=True)]
+PAIR_ROWS = [
+    Row(20, 0.5, "ABBA" * 9, PAIR, lvt=True, body="TAIL"),
+    Row(20, 0.5, "BAAB" * 9, PAIR, lvt=True, body="TAIL"),
+]
 LOAD_ROWS = [
-    Row(10, 0.5, "ABBA" * 3, PMOS_CASCODES, islands=True, lvt=True),
-    Row(8, 4, "ABABABAB", TOPS, exit=1, lvt=True),
-    Row(8, 4, "BABABABA", TOPS, exit=1, lvt=True),
-    Row(6.25, 0.5, "A" * 48, {"A": ("TAILC", "VBPC", "TAIL")}, lvt=True),
-    # The tail takes the widest fingers that the latch-up reach allows, 999.9 um in all. Narrower fingers of the
-    # same device simulate with more input-referred noise.
-    Row(27.775, 2, "A" * 18, {"A": ("VDD", "VBP", "TAILC")}),
+    Row(10, 0.5, "ABBA" * 3, PMOS_CASCODES, islands=True, lvt=True, body="VDD"),
+    Row(8, 4, "ABBAABBA", TOPS, exit=1, lvt=True, body="VDD"),
+    Row(8, 4, "BAABBAAB", TOPS, exit=1, lvt=True, body="VDD"),
+    Row(7.5, 0.5, "A" * 56, TAIL_CASCODE, dummies=False, lvt=True, body="VDD"),
+    # The tail takes wide fingers, because the kit's models do not treat a narrow finger as a slice of a wide device.
+    Row(25, 2, "A" * 14, TAIL_SOURCE, dummies=False, body="VDD"),
+    Row(25, 2, "A" * 14, TAIL_SOURCE, dummies=False, body="VDD"),
 ]
 STAGE_LENGTH = max(row.length_drawn for row in NMOS_ROWS + PAIR_ROWS + LOAD_ROWS)
 
@@ -470,25 +478,28 @@ def across(cell, layer, left, right, span):
 
 
 class Channels:
-    """Vertical met3 trunks beside the blocks, and the horizontal wires that reach them."""
+    """Vertical met3 trunks beside the blocks, and the horizontal wires that reach them.
+
+    A trunk is named by its net, with < or > after it where the net has a trunk on each side.
+    """
 
     def __init__(self, columns):
         self.columns = columns
         self.feeders = []
 
-    def feed(self, net, layer, band, start):
-        self.feeders.append((net, layer, band, start))
+    def feed(self, trunk, layer, band, start):
+        self.feeders.append((trunk, layer, band, start))
 
     def draw(self, cell):
         extents = {}
-        for net, layer, (bottom, top), start in self.feeders:
-            left, right = self.columns[net]
+        for trunk, layer, (bottom, top), start in self.feeders:
+            left, right = self.columns[trunk]
             rect(cell, layer, min(start, left), bottom, max(start, right), top)
             via_stack(cell, (left + 0.1, bottom + 0.1, right - 0.1, top - 0.1), layer, MET3)
-            low, high = extents.get(net, (bottom, top))
-            extents[net] = (min(low, bottom), max(high, top))
-        for net, (bottom, top) in extents.items():
-            rect(cell, MET3, self.columns[net][0], bottom, self.columns[net][1], top)
+            low, high = extents.get(trunk, (bottom, top))
+            extents[trunk] = (min(low, bottom), max(high, top))
+        for trunk, (bottom, top) in extents.items():
+            rect(cell, MET3, self.columns[trunk][0], bottom, self.columns[trunk][1], top)
         return extents
 
 
@@ -499,15 +510,35 @@ def bus_bands(y, width, nets):
             for index, net in enumerate(nets)}
 
 
+def tie_gate(cell, span, column, edge, sign):
+    """A dummy gate contacted beside the diffusion and joined on li to the contact column next to it."""
+    centre = (span[0] + span[1]) / 2
+    low = beyond(edge, sign, GATE_LICON, GATE_LICON + LICON_SIZE)[0]
+    across(cell, POLY, span[0], span[1], beyond(edge, sign, 0.0, STRAP[1]))
+    poly_contact(cell, centre - LICON_SIZE / 2, low)
+    pad = beyond(edge, sign, *GATE_LI)
+    reach = (column[3] - 0.1, pad[1]) if sign > 0 else (pad[0], column[1] + 0.1)
+    across(cell, LI, column[0], column[2], reach)
+    across(cell, LI, min(column[0], centre - PAD), max(column[2], centre + PAD), pad)
+
+
 def stage_row(cell, y, row, implant, channels):
-    """One row of two-finger units from x = 0, with gate straps at both ends and its buses."""
-    columns, units, dummies = [], [], []
+    """One row of two-finger units from x = 0, with dummies at both ends, gate straps at both ends and its buses."""
+    columns, units = [], []
     if row.islands:
         island = 2 * ROW_END + 2 * row.length + FINGER_GAP
-        for index, letter in enumerate(row.pattern):
-            source, _, drain = row.devices[letter]
+        letters = (["dummy"] if row.dummies else []) + list(row.pattern) + (["dummy"] if row.dummies else [])
+        for index, letter in enumerate(letters):
             spans, contacts, _ = mos_row(cell, index * (island + ISLAND_SPACE), y, row.width, row.length, 2,
                                          [True] * 3, implant)
+            if letter == "dummy":
+                # every terminal on the body, joined on li to the tap strip below the row
+                left, right = contacts[0][0], contacts[2][2]
+                rect(cell, LI, left, y - ZONE - 0.05, right, contacts[0][1] + 0.1)
+                for span in spans:
+                    tie_gate(cell, span, contacts[0], y, -1)
+                continue
+            source, _, drain = row.devices[letter]
             columns += [(contacts[0], source), (contacts[1], drain), (contacts[2], source)]
             units.append((letter, spans[0], spans[1]))
         # one implant over the row, as the gaps between islands are narrower than its spacing rule
@@ -523,7 +554,10 @@ def stage_row(cell, y, row, implant, channels):
             units.append((letter, spans[ends + 2 * index], spans[ends + 2 * index + 1]))
         columns = [(contacts[position], net) for position, net in enumerate(nets)]
         if row.dummies:
-            dummies = [(spans[0], contacts[0]), (spans[-1], contacts[gates])]
+            # dummy gates on the source beside them, at both edges
+            for edge, sign in ((y, -1), (y + row.width, 1)):
+                tie_gate(cell, spans[0], contacts[0], edge, sign)
+                tie_gate(cell, spans[-1], contacts[gates], edge, sign)
 
     # sources and drains: met1 on every contact column, met2 buses over the fingers
     order = []
@@ -544,66 +578,52 @@ def stage_row(cell, y, row, implant, channels):
     # gates, strapped at both ends
     for edge, sign in ((y, -1), (y + row.width, 1)):
         if row.split:
-            strap_split(cell, edge, sign, row, units, dummies, channels)
+            strap_pair(cell, edge, sign, row, units, channels)
         else:
             strap_shared(cell, edge, sign, row, units, channels)
 
 
 def strap_shared(cell, edge, sign, row, units, channels):
-    """One poly bar over every gate, contacted above each drain, li along the contacts and met1 to the trunk."""
+    """One poly bar over every gate, contacted above each drain, li along the contacts and met1 to the trunk from the
+    end unit."""
     across(cell, POLY, units[0][1][0], units[-1][2][1], beyond(edge, sign, *STRAP))
     low = beyond(edge, sign, GATE_LICON, GATE_LICON + LICON_SIZE)[0]
     centres = [(first[0] + second[1]) / 2 for _, first, second in units]
     for centre in centres:
         poly_contact(cell, centre - LICON_SIZE / 2, low)
-    if row.exit < 0:
-        contact = (-EXIT, low, -EXIT + LICON_SIZE, low + LICON_SIZE)
-    else:
-        contact = (row.length_drawn + EXIT - LICON_SIZE, low, row.length_drawn + EXIT, low + LICON_SIZE)
-    band = beyond(edge, sign, *GATE_LI)
-    across(cell, LI, min(contact[0], centres[0] - PAD), max(contact[2], centres[-1] + PAD), band)
-    via_stack(cell, contact, LI, MET1)
+    across(cell, LI, centres[0] - PAD, centres[-1] + PAD, beyond(edge, sign, *GATE_LI))
+    end = centres[0] if row.exit < 0 else centres[-1]
+    via_stack(cell, (end - LICON_SIZE / 2, low, end + LICON_SIZE / 2, low + LICON_SIZE), LI, MET1)
     middle = low + LICON_SIZE / 2
-    channels.feed(row.devices[row.pattern[0]][1], MET1, (middle - FEEDER / 2, middle + FEEDER / 2),
-                  (contact[0] + contact[2]) / 2)
+    channels.feed(row.devices[row.pattern[0]][1], MET1, (middle - FEEDER / 2, middle + FEEDER / 2), end)
 
 
-def strap_split(cell, edge, sign, row, units, dummies, channels):
-    """Pair gates: a poly loop around each unit's drain, A gates on li to the left and B gates on met1 to the
-    right, both in the same band."""
+def strap_pair(cell, edge, sign, row, units, channels):
+    """Pair gates: a poly loop around each unit's drain, contacted above it, and both gate nets on metal buses that
+    run the row's length to a trunk on each side."""
     low = beyond(edge, sign, GATE_LICON, GATE_LICON + LICON_SIZE)[0]
-    left_bus = beyond(edge, sign, SPLIT_BUS[0], SPLIT_BUS[1] - 0.05)
-    left_stub = beyond(edge, sign, GATE_LI[0], SPLIT_BUS[1] - 0.05)
-    right_stub = beyond(edge, sign, GATE_LICON - 0.06, SPLIT_BUS[0] + 0.05)
-    lefts, rights = [], []
+    inner_net, outer_net = ("A", "B") if sign > 0 else ("B", "A")
+    inner = beyond(edge, sign, *INNER_BUS)
+    outer = beyond(edge, sign, *OUTER_BUS)
     for letter, first, second in units:
         centre = (first[0] + second[1]) / 2
         across(cell, POLY, first[0], second[1], beyond(edge, sign, *STRAP))
         contact = poly_contact(cell, centre - LICON_SIZE / 2, low)
-        if letter == "A":
-            across(cell, LI, centre - PAD, centre + PAD, left_stub)
-            lefts.append(centre)
-        else:
+        if letter == inner_net:
             via_stack(cell, contact, LI, MET1)
-            across(cell, MET1, centre - STUB, centre + STUB, right_stub)
-            rights.append(centre)
+            reach = (contact[1] - CUTS[MCON][5], inner[0] + 0.05) if sign > 0 else (inner[1] - 0.05, contact[3] + CUTS[MCON][5])
+            across(cell, MET1, centre - STUB, centre + STUB, reach)
+        else:
+            reach = (contact[1] - LI_AROUND_LICON, outer[1]) if sign > 0 else (outer[0], contact[3] + LI_AROUND_LICON)
+            across(cell, LI, centre - PAD, centre + PAD, reach)
+            middle = (outer[0] + outer[1]) / 2
+            via_stack(cell, (centre - LICON_SIZE / 2, middle - LICON_SIZE / 2, centre + LICON_SIZE / 2,
+                             middle + LICON_SIZE / 2), LI, MET2)
 
-    # dummies: gate, both sides and well all on the tail, so LVS drops them
-    for span, outer in dummies:
-        centre = (span[0] + span[1]) / 2
-        across(cell, POLY, span[0], span[1], beyond(edge, sign, 0.0, STRAP[1]))
-        poly_contact(cell, centre - LICON_SIZE / 2, low)
-        pad = beyond(edge, sign, *GATE_LI)
-        column = (outer[3] - 0.1, pad[1]) if sign > 0 else (pad[0], outer[1] + 0.1)
-        across(cell, LI, outer[0], outer[2], column)
-        across(cell, LI, min(outer[0], centre - PAD), max(outer[2], centre + PAD), pad)
-
-    middle = (left_bus[0] + left_bus[1]) / 2
-    contact = (-EXIT, middle - LICON_SIZE / 2, -EXIT + LICON_SIZE, middle + LICON_SIZE / 2)
-    across(cell, LI, -EXIT, lefts[-1] + PAD, left_bus)
-    via_stack(cell, contact, LI, MET1)
-    channels.feed(row.devices["A"][1], MET1, (middle - FEEDER / 2, middle + FEEDER / 2), -EXIT + LICON_SIZE / 2)
-    channels.feed(row.devices["B"][1], MET1, beyond(edge, sign, *SPLIT_BUS), rights[0] - STUB)
+    for letter, band, layer in ((inner_net, inner, MET1), (outer_net, outer, MET2)):
+        net = row.devices[letter][1]
+        channels.feed(net + "<", layer, band, row.length_drawn)
+        channels.feed(net + ">", layer, band, 0.0)
 
 
 def stage_block(cell, y, rows, net, implant, channels, well=False):
@@ -628,35 +648,54 @@ def stage_block(cell, y, rows, net, implant, channels, well=False):
 
     # ring and strips reach their trunk from the ring's right side
     for strip in [(left, ring[1], right, bottom)] + strips + [(left, cursor, right, ring[3])]:
-        middle = (strip[1] + strip[3]) / 2
-        inset = right + (TAP_WIDTH - LICON_SIZE) / 2
-        contact = (inset, middle - LICON_SIZE / 2, inset + LICON_SIZE, middle + LICON_SIZE / 2)
-        via_stack(cell, contact, LI, MET1)
-        channels.feed(net, MET1, (middle - FEEDER / 2, middle + FEEDER / 2), right + TAP_WIDTH / 2)
+        tap_feed(cell, strip, right, net, channels)
     return ring
+
+
+def tap_feed(cell, strip, right, net, channels):
+    middle = (strip[1] + strip[3]) / 2
+    inset = right + (TAP_WIDTH - LICON_SIZE) / 2
+    contact = (inset, middle - LICON_SIZE / 2, inset + LICON_SIZE, middle + LICON_SIZE / 2)
+    via_stack(cell, contact, LI, MET1)
+    channels.feed(net, MET1, (middle - FEEDER / 2, middle + FEEDER / 2), right + TAP_WIDTH / 2)
 
 
 def first_stage():
     cell = gdstk.Cell("kahu_stage1")
-    right = STAGE_LENGTH + RING_GAP + TAP_WIDTH + WELL_AROUND_TAP + CHANNEL_GAP
-    left = -RING_GAP - TAP_WIDTH - WELL_AROUND_TAP - CHANNEL_GAP - TRUNK_WIDTH
-    lanes = [["FOLDP", "TOPP"], ["MIRROR", "TAILC"], ["FOLDN", "TOPN"], ["OUT"], ["INN"], ["TAIL"]]
-    columns = {net: (right + index * TRUNK_PITCH, right + index * TRUNK_PITCH + TRUNK_WIDTH)
-               for index, nets in enumerate(lanes) for net in nets}
+    guard = WELL_AROUND_TAP + GUARD_GAP + TAP_WIDTH
+    right = STAGE_LENGTH + RING_GAP + TAP_WIDTH + guard + CHANNEL_GAP
+    left = -RING_GAP - TAP_WIDTH - guard - CHANNEL_GAP
+
+    # Lanes on the right are mirrored about OUT, so both folding nodes and both pair drains sit alike beside it.
+    lanes = [["INP>"], ["INN>"], ["FOLDP", "TOPP"], ["MIRROR", "TAILC"], ["OUT"], ["TAIL"], ["FOLDN", "TOPN"]]
+    columns = {trunk: (right + index * TRUNK_PITCH, right + index * TRUNK_PITCH + TRUNK_WIDTH)
+               for index, trunks in enumerate(lanes) for trunk in trunks}
     supply = right + len(lanes) * TRUNK_PITCH
     columns.update({net: (supply, supply + SUPPLY_TRUNK_WIDTH) for net in ("VSS", "VDD")})
-    columns.update({net: (left, left + TRUNK_WIDTH) for net in ("VBN", "VBNC", "INP", "VBPC", "VBP")})
+    for index, trunks in enumerate([["INP<"], ["INN<"], ["VBN", "VBNC", "VBPC", "VBP"]]):
+        columns.update({trunk: (left - TRUNK_WIDTH - index * TRUNK_PITCH, left - index * TRUNK_PITCH)
+                        for trunk in trunks})
     channels = Channels(columns)
 
     nmos = stage_block(cell, 0.0, NMOS_ROWS, "VSS", NSDM, channels)
-    pair = stage_block(cell, nmos[3] + BLOCK_SPACE + WELL_AROUND_TAP, PAIR_ROWS, INPUT_WELL, PSDM, channels,
-                       well=True)
-    stage_block(cell, pair[3] + 2 * WELL_AROUND_TAP + WELL_SPACE, LOAD_ROWS, "VDD", PSDM, channels, well=True)
+
+    # The pair's well sits inside a closed p+ guard ring on VSS.
+    pair_bottom = nmos[3] + BLOCK_SPACE + TAP_WIDTH + GUARD_GAP + WELL_AROUND_TAP
+    pair = stage_block(cell, pair_bottom, PAIR_ROWS, INPUT_WELL, PSDM, channels, well=True)
+    guard_ring = tap_ring(cell, grow(pair, WELL_AROUND_TAP + GUARD_GAP), TAP_WIDTH)
+    for side in ((guard_ring[0], guard_ring[1], guard_ring[2], guard_ring[1] + TAP_WIDTH),
+                 (guard_ring[0], guard_ring[3] - TAP_WIDTH, guard_ring[2], guard_ring[3])):
+        tap_feed(cell, side, guard_ring[2] - TAP_WIDTH, "VSS", channels)
+    # One p+ implant over the gap between the guard ring and the NMOS block's ring, both on VSS.
+    rect(cell, PSDM, guard_ring[0] - IMPLANT_AROUND_DIFF, nmos[3], guard_ring[2] + IMPLANT_AROUND_DIFF, guard_ring[1])
+
+    stage_block(cell, guard_ring[3] + GUARD_GAP + WELL_AROUND_TAP, LOAD_ROWS, "VDD", PSDM, channels, well=True)
     extents = channels.draw(cell)
 
     for net in ("VDD", "VSS", "INP", "INN", "OUT", "VBP", "VBPC", "VBN", "VBNC"):
-        bottom, top = extents[net]
-        label(cell, net, MET3, sum(columns[net]) / 2, (bottom + top) / 2)
+        trunk = net + "<" if net in ("INP", "INN") else net
+        bottom, top = extents[trunk]
+        label(cell, net, MET3, sum(columns[trunk]) / 2, (bottom + top) / 2)
     write(cell)
 
 

@@ -445,9 +445,9 @@ def test_schematic_stage1_has_no_device_in_the_rest():
     stage1 = [element for element in enc.circuit_elements(paths) if element.block == enc.STAGE1 and element.leaf]
     groups = {element.path.split(".")[-1]: enc.group_of(element) for element in stage1}
     assert groups == {
-        "xinp": "input pair", "xinn": "input pair", "xsinkp": "folding sinks", "xsinkn": "folding sinks",
+        "xinp1": "input pair", "xinp2": "input pair", "xinn1": "input pair", "xinn2": "input pair", "xsinkp": "folding sinks", "xsinkn": "folding sinks",
         "xcasnp": "NMOS cascodes", "xcasnn": "NMOS cascodes", "xcaspp": "PMOS cascodes", "xcaspn": "PMOS cascodes",
-        "xtopp": "mirror tops", "xtopn": "mirror tops", "xtail": "tail and tail cascode",
+        "xtopp": "mirror tops", "xtopn": "mirror tops", "xtail1": "tail and tail cascode", "xtail2": "tail and tail cascode",
         "xtailc": "tail and tail cascode",
     }
 
