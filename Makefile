@@ -5,13 +5,14 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 AMPLIFIER_BENCHES := pulse linearity leak noise power loop supply headroom startup
 
-.PHONY: all build typical flow test signoff clean crossings
+.PHONY: all build typical flow test signoff clean crossings rc-check
 
 all: build
 
 include rtl/rtl.mk
 include layout/layout.mk
 include crossings/crossings.mk
+include rccheck/rccheck.mk
 include model/model.mk
 include doc/datasheet.mk
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and the first transistor cut was then run as a review would run it. Findings 1 to 10 come from the review of the plan, 11 to 23 from the review of the first cut, and 24 to 27 from a second reading of the revised plan. Each came with a failing case. The table keeps the case, its severity, the fix taken and the test or run that now covers it. Rows and benches are those of ``signoff run signoff/kahu.toml`` and of the drawn cells' own configurations, which CI runs whole.
+The plan was reviewed before any design work, and the first transistor cut was then run as a review would run it. Findings 1 to 10 come from the review of the plan, 11 to 23 from the review of the first cut, 24 to 27 from a second reading of the revised plan, 28 to 40 from a review of the signed-off design and 41 to 45 from a reading of the plan that came out of it. Each came with a failing case. The table keeps the case, its severity, the fix taken and the test or run that now covers it. Rows and benches are those of ``signoff run signoff/kahu.toml`` and of the drawn cells' own configurations, which CI runs whole.
 
 .. list-table::
    :header-rows: 1
@@ -147,6 +147,96 @@ The plan was reviewed before any design work, and the first transistor cut was t
      - minor
      - Four units in series, and about 100 nA more into the replica while RST is high.
      - ``startup`` (``settle_us``); ``isat_mismatch``
+   * - 28
+     - The INP gates were joined by two li buses about 76 um long, fed from one end, and INN on met1. With resistance extracted the noise-equivalent gate resistance was 511 ohm on INP and 22 ohm on INN, stage-1 noise 6.18 nV/sqrt(Hz) at fast_hot and ENC 367 e at typical; a capacitance-only extraction shows none of it.
+     - serious
+     - Both gate nets on metal (one on a met1 bus, the other on a met2 bus, swapped at the other edge of each row), fed from trunks at both ends and drawn alike. ``make rc-check`` extracts kahu_stage1 with resistance and reads the stage-1 noise and ENC.
+     - ``make rc-check`` recorded in ``doc/crossings.md``; ``stage1_noise`` in ``signoff/kahu_stage1.toml``
+   * - 29
+     - The folding sinks, not the input pair, set ENC (169 e white and 98 e flicker at typical against the pair's 139 e and 125 e).
+     - serious
+     - Stage 1 budgeted around the sinks: a 1.32 mA tail, the pair at W = 1440 um a side, sinks 830/12 at 735 uA with the Vdsat of the old L = 8 sinks, an RC filter on VBNC and a 2 Mohm VBP filter resistor. ``noise`` prints ENC split by device group.
+     - ``noise`` (``enc``, ``enc_stretch``, project row ``enc_corners``); ``tests/test_enc.py`` (group split)
+   * - 30
+     - At fast_hot the pair kept 0.204 V against 0.133 V of Vdsat, fell to gm/Id 11.8, and the 10 pF rise was 172 ns. VBNC came from a diode whose voltage rose with temperature.
+     - serious
+     - Speed from current: G_m1 of 8.0 mS a side at fast_hot (schematic operating point). VBNC from a replica of one sink under one cascode, referred to VSS. The Miller capacitor is 4.5 pF with a 4 kohm nulling resistor, because at 5 pF the rise was 151.7 ns at fast_hot (``doc/failures.md``).
+     - ``rise_stretch``, project row ``rise_corners``; ``headroom``
+   * - 31
+     - Isat follows IBIAS one for one, and the specification gave IBIAS no tolerance.
+     - serious
+     - IBIAS is stated as 10 uA +/- 5 % in the datasheet, and Isat is held at both ends.
+     - project row ``isat_ibias`` (``pulse`` at 9.5 and 10.5 uA, every corner)
+   * - 32
+     - The overshoot figure clamped at 0 up to about 0.85 % of true overshoot, because the peak sat under the fitted tail line.
+     - serious
+     - Overshoot read on OUT with the charge that Mf removed added back, as a signed figure (see 45).
+     - ``tests/test_pulse_bench.py`` (planted 1 % and 3 % overshoot on a ramp and a 0.65 % creep, and no overshoot); ``pulse``
+   * - 33
+     - ``headroom`` read idle and a 60 fC peak at code 4 only, never the specification's 0.70 V top or RST high.
+     - minor
+     - Two more states: 60 fC at the trimmed code with 300 pA of leakage, and RST held high.
+     - ``headroom``; ``tests/test_headroom.py``
+   * - 34
+     - XBYPASSN had 48 kohm at slow_cold, the minimum boost switches leaked 0.21 nA into IREP at fast_hot and VBNC had no filter.
+     - minor
+     - lvt bypass switches on VBN and VBNC, boost switches at L = 1, a 1 Mohm RC filter on VBNC.
+     - ``startup``, ``isat``, ``noise``
+   * - 35
+     - The drawn stage 1 coupled its folding nodes unequally to OUT (11.7 against 1.7 fF), the sink centroids were 4.6 um apart, no matched row had dummies and no closed guard surrounded the pair.
+     - minor
+     - Trunk lanes mirrored about OUT, sink rows ABBA and BAAB in turn (common centroid in x and y), dummies at both ends of every matched row, a closed p+ guard ring on VSS around the pair's well.
+     - ``lvs`` and ``drc`` of ``signoff/kahu_stage1.toml``; the capacitance table in the layout notes
+   * - 36
+     - The trim plates and the main plate were not built from the injection unit, so the injection-to-Cf ratio drifted by several percent across the cap corners.
+     - minor
+     - Cf from 23 injection units, common centroid: 16 main units and 1, 2 and 4 trim units; code 4 is 20 units. IN runs under no routed metal.
+     - ``cf_error`` (``signoff/kahu_cf.toml``), ``inject`` (``step_error_pct`` against n VTEST/(16 + TRIM))
+   * - 37
+     - Documents disagreed with the runs they named, merged rows hid corner worsts, and skipped checks were not written down.
+     - minor
+     - Every figure names its run and commit, the README gives each row's worst corner by itself, and skipped checks (antennas, density, resistance in sign-off) are stated.
+     - the README and the datasheet
+   * - 38
+     - An integrator could not find the IN pad's budget, IBIAS and VREF requirements, a VDD noise limit, the RST hold time, the pins' data, the production trim or absolute maximum ratings.
+     - minor
+     - Product sections in the datasheet.
+     - the datasheet
+   * - 39
+     - TEST_EN driven without RST moves OUT by -249 mV on entry and +296 mV on exit for tens of microseconds.
+     - minor
+     - The datasheet tells users to drive test mode through the sequencer or with RST around each change, from a ``pins`` run.
+     - the datasheet (``datasheet-pins`` run)
+   * - 40
+     - The recovery after a clipped pulse train was never measured.
+     - minor
+     - Recovery after 60 fC every 10 us, at every corner, among the field runs.
+     - the datasheet (``datasheet-recovery`` run)
+   * - 41
+     - A VBNC line that tracks the pair would lift the folding nodes to about 0.65 V at slow_cold and put the NMOS cascodes in triode.
+     - serious
+     - VBNC from a sink replica in triode under a cascode replica, referred to VSS. The folding nodes follow the sinks' own Vdsat: 0.34 V at slow_cold to 0.41 V at fast_hot (schematic operating points), about 0.1 V above Vdsat everywhere, rather than the 0.36 V +/- 20 mV that the plan asked for (``doc/failures.md``).
+     - ``headroom`` (every device of stage 1, four states, six corners)
+   * - 42
+     - IBIAS +/- 10 % with the mismatch spread takes Isat under 0.8 nA at slow_cold; power at 11 uA reaches about 3.6 mW.
+     - serious
+     - IBIAS 10 uA +/- 5 %. The ``power`` figure is taken at 10.5 uA, and the bench prints the power at 10 uA and at 10.5 uA with 1.98 V beside it.
+     - ``power``; project row ``isat_ibias``
+   * - 43
+     - A calibration charge from IBIAS as the production trim reference carries IBIAS's tolerance and the mirror chain's error against a +/- 10 % gain window.
+     - serious
+     - Production trim keeps the external known charge (datasheet, application circuit); the on-chip injection checks a ratio. The calibration charge belongs to the modes, which come later.
+     - not built yet: the modes come after this design
+   * - 44
+     - A low-gain range near 1 mV/fC would put the no-sensor crossover near 60 to 65 MHz with C_c at 5 pF.
+     - serious
+     - C_c switched with the range, or the gain taken after the loop, with loop rows for both ranges. This concerns the modes, which come later.
+     - not built yet: the modes come after this design
+   * - 45
+     - A reference built from Mf's droop and the finite rise explains only about 0.2 % of the 0.85 % gap, so it would still hide about 0.65 % of overshoot.
+     - serious
+     - OUT + (1/Cf) times the integral of Mf's own current, saved in the bench from the device on IN; overshoot is the corrected peak over the corrected value at 3 us, minus one, signed.
+     - ``tests/test_pulse_bench.py``; ``pulse``
 
 Found while building the first cut
 ----------------------------------

@@ -419,7 +419,6 @@ class Row:
     dummies: bool = True
     exit: int = -1
     lvt: bool = False
-    body: str = "VSS"
 
     @property
     def split(self):
@@ -453,17 +452,17 @@ NMOS_ROWS = [Row(25.94, 12, "ABBA" if row % 2 == 0 else "BAAB", SINKS) for row i
     Row(16, 2, "ABBA", NMOS_CASCODES, islands=True),
 ]
 PAIR_ROWS = [
-    Row(20, 0.5, "ABBA" * 9, PAIR, lvt=True, body="TAIL"),
-    Row(20, 0.5, "BAAB" * 9, PAIR, lvt=True, body="TAIL"),
+    Row(20, 0.5, "ABBA" * 9, PAIR, lvt=True),
+    Row(20, 0.5, "BAAB" * 9, PAIR, lvt=True),
 ]
 LOAD_ROWS = [
-    Row(10, 0.5, "ABBA" * 3, PMOS_CASCODES, islands=True, lvt=True, body="VDD"),
-    Row(8, 4, "ABBAABBA", TOPS, exit=1, lvt=True, body="VDD"),
-    Row(8, 4, "BAABBAAB", TOPS, exit=1, lvt=True, body="VDD"),
-    Row(7.5, 0.5, "A" * 56, TAIL_CASCODE, dummies=False, lvt=True, body="VDD"),
+    Row(10, 0.5, "ABBA" * 3, PMOS_CASCODES, islands=True, lvt=True),
+    Row(8, 4, "ABBAABBA", TOPS, exit=1, lvt=True),
+    Row(8, 4, "BAABBAAB", TOPS, exit=1, lvt=True),
+    Row(7.5, 0.5, "A" * 56, TAIL_CASCODE, dummies=False, lvt=True),
     # The tail takes wide fingers, because the kit's models do not treat a narrow finger as a slice of a wide device.
-    Row(25, 2, "A" * 14, TAIL_SOURCE, dummies=False, body="VDD"),
-    Row(25, 2, "A" * 14, TAIL_SOURCE, dummies=False, body="VDD"),
+    Row(25, 2, "A" * 14, TAIL_SOURCE, dummies=False),
+    Row(25, 2, "A" * 14, TAIL_SOURCE, dummies=False),
 ]
 STAGE_LENGTH = max(row.length_drawn for row in NMOS_ROWS + PAIR_ROWS + LOAD_ROWS)
 

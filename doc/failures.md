@@ -79,3 +79,21 @@ The replica boost ran whenever RST was high, so each 4 us test reset lifted the 
 
 ## Phase margin read over the whole curve
 The first whole-curve reading took the least distance of the phase from -180 degrees wherever the loop gain was above 0 dB. Once the second path through VBP was gone, that still read 26 degrees at typical with the 10 pF sensor and 15 degrees with RST high, from the dip that the amplifier's pole near 1.4 kHz and the feedback network's pole Rf(Ct + Cf) make at a few kHz, where the loop gain is 45 to 64 dB and the phase never reaches -180 degrees. That dip is the ordinary shape of this loop, not a conditional stability. The bench now reads the margin at the 0 dB crossings and reads 0 when the phase passes -180 degrees anywhere above 0 dB, and its log names the nearest approach.
+
+## No model for a 1440 um device
+The first netlist of the wider pair had one 1440/0.5 device a side and a 1400/2 tail. ngspice found no model bin for them: the kit's bins for pfet_01v8 and pfet_01v8_lvt stop near W = 1000 um a device. Each of these is now two equal instances (720/0.5 and 700/2), which the drawn rows split into fingers anyway.
+
+## Rise against phase margin at 1.32 mA
+With the new stage 1, C_c = 5 pF and R_z = 3 kohm gave a 133 ns rise at fast_hot but only 59.6 degrees at slow_hot_passives_low with no sensor and the test bus on. R_z = 4 kohm raised that margin to 75 degrees and slowed the rise at fast_hot to 151.7 ns, over the 150 ns stretch row. C_c is now 4.5 pF with R_z = 4 kohm: 142.3 ns at fast_hot and at least 72.3 degrees (schematic, `signoff sim signoff/kahu.toml pulse loop --schematic --samples 0`). The plan kept C_c at 5 pF; the extra G_m1 is not enough for that at fast_hot.
+
+## Folding nodes follow the sinks, not a fixed 0.36 V
+The plan asked for folding nodes at 0.36 V +/- 20 mV at every corner. A VBNC line made of a sink replica in triode under a cascode replica, both referred to VSS, puts them 0.1 V above the sinks' own Vdsat, which itself runs from 0.24 V (slow_cold) to 0.29 V (fast_hot). The folding nodes then sit at 0.34 to 0.41 V (schematic operating points). Holding them at a fixed level would take margin from the sinks exactly where their Vdsat is highest, so the line keeps the tracking, and `headroom` judges every stage-1 device in four states at six corners.
+
+## Triode replica counted by headroom
+The first `headroom` run after the new VBNC line read -143 mV at typical, from the sink replica XNSR, which is in triode by design (its drop sets the folding nodes). It is now named beside the top of the PMOS cascode line in `kahu/headroom.py` as a device meant to be in triode.
+
+## PMOS cascodes at 55 mV with the larger tail
+With the 1.32 mA tail the PMOS cascodes on the mirror side kept only 55 mV above Vdsat at fast_hot, while the mirror tops had 154 mV. The top device of the PMOS cascode line (XPCT) went from 6/4 to 7/4, which moves VBPC and shares the drop: the least margin of tail, cascodes and tops is now about 80 mV at every corner (schematic operating points).
+
+## p+ implant gap between the guard ring and the NMOS block
+The first drawing of the closed guard ring around the pair's well left 0.25 um of psdm gap to the NMOS block's tap ring below it (psdm.1 asks 0.38 um). Both rings are VSS taps, so one implant now covers the gap.
