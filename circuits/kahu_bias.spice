@@ -6,12 +6,15 @@
 * L = 2 keeps Vov near 0.25 V so the stage-2 load has headroom at 1.62 V
 XPREF IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* VBP line filter, 2 Mohm and 27 pF put the corner near 3 kHz; the larger
+* VBP line filter, 2 Mohm and 81 pF put the corner near 1 kHz; the larger
 * resistor halves its own thermal noise current into the tail's gate
 * The tail's current noise reaches IN through the input pair's gate
 * capacitance now that the pair's well sits on the tail, so this line must be
-* quiet inside the shaper's band. Eight 20/20 units, the largest MOS
-* capacitor that the kit's models cover.
+* quiet inside the shaper's band. The capacitance to VDD also holds VBP on VDD
+* against the tail's gate-drain capacitance: with 27 pF the 1.32 mA tail
+* moved its current with VDD ripple enough to take the VDD-to-OUT gain to
+* 0.106 V/V at fast_hot on the extracted core. 24 units of 20/20, the largest
+* MOS capacitor that the kit's models cover.
 XRBP IBIAS VBP VSS sky130_fd_pr__res_high_po w=0.35 l=2150
 XCBP1 VDD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCBP2 VDD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -21,6 +24,22 @@ XCBP5 VDD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 p
 XCBP6 VDD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCBP7 VDD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCBP8 VDD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCBP9 VDD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCBP10 VDD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCBP11 VDD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCBP12 VDD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCBP13 VDD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCBP14 VDD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCBP15 VDD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCBP16 VDD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCBP17 VDD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCBP18 VDD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCBP19 VDD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCBP20 VDD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCBP21 VDD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCBP22 VDD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCBP23 VDD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCBP24 VDD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * 10 uA into the sink diode
 XPN VBN_RAW VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -12,10 +12,11 @@ XLOAD OUT VBP VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=2 ad=14.5 as=14.5 pd=103 p
 * gain device, Vov near 0.3 V lifts IN for the stage-1 cascodes
 XGAIN OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Miller capacitor, 4.5 pF (47.3 um square at 2 fF/um2): with G_m1 of 8 mS at
-* fast_hot the 10 pF rise stays under 150 ns, and the phase margin keeps 72
-* degrees at its worst corner with the 4 kohm nulling resistor below
-XCC CCTOP OUT sky130_fd_pr__cap_mim_m3_1 w=47.3 l=47.3
+* Miller capacitor, 4 pF (44.6 um square at 2 fF/um2): with G_m1 of 8 mS at
+* fast_hot the 10 pF rise stays under 150 ns on the extracted core, where the
+* drawn first stage's folding-node capacitance slows it; at 4.5 pF it read
+* 154.5 ns there
+XCC CCTOP OUT sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
 
 * nulling resistor, 4 kohm of poly, above 1/gm of the gain device so the
 * zero leads in the left half-plane. A triode NMOS with its gate on VDD nearly

@@ -46,9 +46,10 @@ def main(output):
     # cell names over each cell, a scale bar and the commit under them
     view.set_config("ruler-color", "#000000")
     height = max(cell_height for _, _, _, cell_height in placed)
-    for name, left, width, cell_height in placed:
+    # the small cells sit close together, so their names go on rising lines
+    for rank, (name, left, width, cell_height) in enumerate(placed):
         label = lay.Annotation()
-        label.p1 = label.p2 = db.DPoint(left + width / 2, cell_height + 0.04 * height)
+        label.p1 = label.p2 = db.DPoint(left + width / 2, cell_height + 0.04 * height * max(rank, 1))
         label.style = lay.Annotation.StyleLine
         label.fmt = f"{name} ({width:.0f} x {cell_height:.0f} um)"
         label.main_xalign = lay.Annotation.AlignCenter
@@ -66,7 +67,7 @@ def main(output):
     note.main_xalign = lay.Annotation.AlignLeft
     view.insert_annotation(note)
 
-    frame = db.DBox(-0.05 * x, -0.22 * height, 1.35 * x, 1.12 * height)
+    frame = db.DBox(-0.05 * x, -0.22 * height, 1.6 * x, 1.12 * height)
     view.zoom_box(frame)
     pixels = 760
     view.save_image(str(output), int(pixels * frame.width() / frame.height()), pixels)

@@ -65,7 +65,23 @@ Sources and drains have met1 over every contact column and met2 buses across the
 
 Tap strips between the rows keep every diffusion within the 15 µm latch-up reach. Magic measures it from the tap contacts, so a row between two strips can be about 28 µm tall at most. The tail uses wide fingers, because the kit's models do not treat a narrow finger as a slice of a wide device.
 
-GATE_RESISTANCE_AND_CAPACITANCE
+The gate nets' series resistance comes from `make rc-check`, which extracts the cell with wire resistance as well as capacitance and reads each gate net's noise-equivalent resistance with `python3 -m kahu.gate_resistance`: the mean voltage at the 72 gates of a net when a unit current leaves its port shared equally among them. INP reads 12.3 Ω and INN 12.4 Ω (the drawing before this one had 511 Ω on INP, joined on li from one end, and 22 Ω on INN). Sign-off itself extracts capacitance only (`doc/crossings.md`).
+
+Capacitance of the drawn cell, summed from the capacitance-only extraction that sign-off simulates (`build/signoff/kahu/netlists/kahu_stage1.spice` of the CI run named in the README), in fF:
+
+| Net or pair | fF |
+|---|---|
+| FOLDP, FOLDN, all their capacitance | 620.0, 639.7 |
+| INP, INN, all their capacitance | 225.8, 228.3 |
+| INP–INN | 44.5 |
+| INP–FOLDP, INN–FOLDN (each gate to its own drain) | 58.5, 58.3 |
+| INP–FOLDN, INN–FOLDP | 3.8, 6.8 |
+| FOLDP–MIRROR, FOLDN–OUT (each NMOS cascode's source to its own drain) | 17.3, 13.2 |
+| FOLDP–OUT, FOLDN–MIRROR | 1.7, 11.3 |
+| INP–OUT, INN–OUT | 0.81, 0.02 |
+| TAIL–VSS (the pair's well, inside the guard ring) | 745.8 |
+
+The two gate nets and the two folding nodes now balance in total within 1 % and 3 %. The folding nodes do not yet couple alike to OUT: FOLDN–OUT (13.2 fF) is set against FOLDP–MIRROR (17.3 fF) by structure, since each NMOS cascode has its own source and drain on them, but FOLDP–OUT (1.7 fF) and FOLDN–MIRROR (11.3 fF) differ. Mirroring the trunk lanes about OUT did not remove that difference, and where it comes from was not traced.
 
 ## Adding a cell
 
