@@ -6,7 +6,7 @@
 
 * sensor and its calibration pulse
 CDET in vref {cdet}
-ISENSOR in vref pulse(0 3u 3u 1n 1n 9n 1)
+ISENSOR in vref pulse(0 3u 1u 1n 1n 9n 1)
 
 * amplifier with its follower output opened for the probe
 XDUT vdd_ip 0 in vref follow out ibias vtest test_en inj0 inj1 inj2 trim0 trim1 trim2 rst atb_en atb kahu_amplifier
@@ -45,9 +45,11 @@ set supply = $&supply
 let sensor = @cdet[capacitance]
 set sensor = $&sensor
 alter cdet = 10p
-tran 1n 4.5u
-meas tran base4 avg v(out) from=2.8u to=2.99u
-meas tran peak4 max v(out) from=3u to=4.5u
+* The run starts from the operating point, so the base is flat from the start;
+* the pulse comes at 1 us.
+tran 1n 2.5u
+meas tran base4 avg v(out) from=0.8u to=0.99u
+meas tran peak4 max v(out) from=1u to=2.5u
 let cf4 = 30e-15/(peak4 - base4)
 * Code 4 is 20 units, and a trim step is one unit (8.2 fF at cap low and
 * 12.2 fF at cap high), so the nominal 10 fF scales with the measured cf4.
@@ -75,7 +77,7 @@ echo "calibration: trim code $code"
 alter cdet = $sensor
 alter vdriverst dc = $&reset_drive
 alter isensor dc = 0
-alter @isensor[pulse] = [ 0 0 3u 1n 1n 9n 1 ]
+alter @isensor[pulse] = [ 0 0 1u 1n 1n 9n 1 ]
 alter vloop ac = 1
 ac dec 40 100 1g
 wrdata loop_voltage.txt v(follow) v(out)

@@ -38,11 +38,14 @@ if abs(offset) > 5e-3
   quit 1
 end
 
-* calibration pulse at code 4
-tran 1n 6.5u
+* calibration pulse at code 4, 1 us into a short run, which starts from the
+* operating point, so the base is flat from the start
+let amplitude = 30e-15/10e-9
+alter @isensor[pulse] = [ 0 $&amplitude 1u 1n 1n 9n 1 ]
+tran 1n 2.5u
 linearize v(out)
-meas tran base4 avg v(out) from=2.8u to=2.99u
-meas tran peak4 max v(out) from=3u to=4.5u
+meas tran base4 avg v(out) from=0.8u to=0.99u
+meas tran peak4 max v(out) from=1u to=2.5u
 let cf4 = 30e-15/(peak4 - base4)
 * Code 4 is 20 units, and a trim step is one unit (8.2 fF at cap low and
 * 12.2 fF at cap high), so the nominal 10 fF scales with the measured cf4.
@@ -65,6 +68,11 @@ alter vdrivetrim1 dc = $&level1
 alter vdrivetrim2 dc = $&level2
 set code = $&code
 echo "calibration: trim code $code"
+
+* the sensor pulse back at 3 us, where the deck places it (a vector belongs to
+* the plot it was made in, so the amplitude is made again here)
+let amplitude = 30e-15/10e-9
+alter @isensor[pulse] = [ 0 $&amplitude 3u 1n 1n 9n 1 ]
 
 * measurement at the chosen code, read by pulse_post.py
 tran 1n 6.5u

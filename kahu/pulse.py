@@ -190,6 +190,14 @@ def pulse_report(folder):
     return notes, figures
 
 
+def decay_report(folder):
+    """Isat alone, from the decay deck's run at code 4, read as pulse_report reads it."""
+    pulse = read_pulse(*read_waveform(folder / PULSE_FILE), *read_feedback(folder / FEEDBACK_FILE))
+    notes = [f"step {pulse.step.height:.6f} V at code 4, Cf {pulse.correction.cf * 1e15:.5g} fF, "
+             f"decay {pulse.slope:.6g} V/s"]
+    return notes, [("isat_na", pulse.isat * 1e9)]
+
+
 # Mf's current in the pulse deck
 
 def feedback_port(elements):

@@ -457,9 +457,10 @@ PAIR_ROWS = [
 ]
 LOAD_ROWS = [
     Row(10, 0.5, "ABBA" * 3, PMOS_CASCODES, islands=True, lvt=True),
-    Row(8, 4, "ABBAABBA", TOPS, exit=1, lvt=True),
-    Row(8, 4, "BAABBAAB", TOPS, exit=1, lvt=True),
-    Row(7.5, 0.5, "A" * 56, TAIL_CASCODE, dummies=False, lvt=True),
+    # Wide fingers where the rows allow them, as each finger is one more device in every simulation.
+    Row(16, 4, "ABBA", TOPS, exit=1, lvt=True),
+    Row(16, 4, "BAAB", TOPS, exit=1, lvt=True),
+    Row(15, 0.5, "A" * 28, TAIL_CASCODE, dummies=False, lvt=True),
     # The tail takes wide fingers, because the kit's models do not treat a narrow finger as a slice of a wide device.
     Row(25, 2, "A" * 14, TAIL_SOURCE, dummies=False),
     Row(25, 2, "A" * 14, TAIL_SOURCE, dummies=False),

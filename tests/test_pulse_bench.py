@@ -345,7 +345,13 @@ def test_deck_writes_what_the_post_reads():
     assert re.search(r"^\.param charge=30f$", deck, re.M)
     assert re.search(r"^wrdata pulse\.txt v\(out\)$", deck, re.M)
     assert re.search(r"^wrdata pulse_feedback\.txt mf_current$", deck, re.M)
-    assert float(re.search(r"^tran 1n (\S+)u$", deck, re.M)[1]) * 1e-6 >= max(pulse.TAIL_WINDOW[1], pulse.REFERENCE_TIME)
+    measurement = deck[deck.index("* measurement at"):]
+    assert float(re.search(r"^tran 1n (\S+)u$", measurement, re.M)[1]) * 1e-6 >= max(pulse.TAIL_WINDOW[1],
+                                                                                  pulse.REFERENCE_TIME)
+    # the calibration moves the pulse to 1 us for its short run, and the measurement has it back at 3 us, 30 fC
+    restore = deck.rindex("alter @isensor[pulse] = [ 0 $&amplitude 3u 1n 1n 9n 1 ]")
+    assert deck.index("alter @isensor[pulse] = [ 0 $&amplitude 1u 1n 1n 9n 1 ]") < restore < deck.index("* measurement at")
+    assert deck.count("let amplitude = 30e-15/10e-9") == 2
     assert pulse.PULSE_START == START and pulse.PULSE_CHARGE == CHARGE
     assert "shell python3 $ROOT/benches/pulse_feedback.py feedback_port.cir cells.spice run.sp" in deck
 
@@ -396,3 +402,44 @@ def test_deck_lines_stop_the_run_without_the_netlist(tmp_path):
     assert done.returncode != 0
     assert "Mf's current not found: the netlist places kahu_feedback 0 times" in done.stderr
     assert not (tmp_path / "pulse_feedback.txt").exists()
+
+
+# The decay deck, which the rows that move IBIAS run
+
+@pytest.mark.parametrize("isat", [0.8e-9, 1.2e-9])
+def test_decay_reads_isat_alone(tmp_path, isat):
+    # the tail falls at Isat/Cf, so a planted Isat that the current matches comes back
+    slope = -isat / 200e-15
+    done, found = run_post("decay", write_pulse(tmp_path, waveform(slope=slope), saturated_current(isat=isat)))
+    assert figure(done, found, "isat_na") == pytest.approx(isat * 1e9, rel=1e-3)
+    assert list(found) == ["isat_na"]
+
+
+def test_decay_and_pulse_read_the_same_isat(tmp_path):
+    write_pulse(tmp_path, waveform(slope=-4000.0), saturated_current(isat=0.8e-9))
+    assert figure(*run_post("decay", tmp_path), "isat_na") == pytest.approx(
+        figure(*run_post("pulse", tmp_path), "isat_na"), rel=1e-9)
+
+
+@pytest.mark.parametrize("name", ["pulse.txt", "pulse_feedback.txt"])
+def test_decay_with_a_missing_file_prints_no_figure(tmp_path, name):
+    write_pulse(tmp_path)
+    (tmp_path / name).unlink()
+    assert refused(*run_post("decay", tmp_path))
+
+
+def test_decay_deck_repeats_the_pulse_measurement():
+    pulse_deck = (ROOT / "benches" / "pulse.sp").read_text()
+    decay_deck = (ROOT / "benches" / "decay.sp").read_text()
+
+    def measurement(deck):
+        start = deck.index("* measurement at")
+        return [line for line in deck[start:].splitlines()[1:] if not line.startswith("echo")]
+
+    assert measurement(decay_deck) == measurement(pulse_deck)
+    for line in ("CDET in vref 10p", "ISENSOR in vref pulse(0 {charge/10n} 3u 1n 1n 9n 1)", ".param charge=30f"):
+        assert line in decay_deck
+    # no calibration: the deck stays at the code that the pin drivers hold
+    control = decay_deck[decay_deck.index(".control"):decay_deck.index("* measurement at")]
+    assert "alter vdrivetrim" not in decay_deck and "tran " not in control
+    assert "trim code 4" in (ROOT / "benches" / "kahu_pins.spice").read_text().splitlines()[0]

@@ -43,7 +43,7 @@ At cap low the 1.88 fF is 1.44 % of the 16 main units (131.0 fF), and that run's
 
 ## kahu_stage1
 
-The first stage is three blocks stacked one above the other, each inside its own tap ring. The NMOS block at the bottom holds the folding sinks and the NMOS cascodes in a p-tap ring on VSS. The input pair sits above it in its own n-well, whose n-tap ring is on TAIL, and a closed p+ guard ring on VSS runs round that well; one p+ implant covers the gap between the guard ring and the NMOS block's ring. The top block holds the PMOS cascodes, the mirror tops, the tail cascode and the tail in one n-well on VDD. The wells are more than 1.27 µm apart, because wells closer than that merge (nwell.2a) and would put the pair's body on VDD. The cell is 147.2 × 391.8 µm (57,648 µm²).
+The first stage is three blocks stacked one above the other, each inside its own tap ring. The NMOS block at the bottom holds the folding sinks and the NMOS cascodes in a p-tap ring on VSS. The input pair sits above it in its own n-well, whose n-tap ring is on TAIL, and a closed p+ guard ring on VSS runs round that well; one p+ implant covers the gap between the guard ring and the NMOS block's ring. The top block holds the PMOS cascodes, the mirror tops, the tail cascode and the tail in one n-well on VDD. The wells are more than 1.27 µm apart, because wells closer than that merge (nwell.2a) and would put the pair's body on VDD. The cell is 147.2 × 415.3 µm (61,106 µm²).
 
 Every device is drawn as rows of two-finger units, each a drain between two gates, with the sources shared between neighbouring units. The cascodes have different sources on their two sides, so each of their units is a diffusion island of its own. Every matched row has a dummy at both ends: a dummy gate at each end of a shared-source row, with its gate on the source beside it, and a dummy island at each end of an island row, with every terminal on the body; LVS drops them. The tail and its cascode are one device each and have none. Where all gates of a row share a net, a poly bar joins them at both ends and is contacted above each drain. The finger widths add up to the schematic's W (the sinks to 830.08 µm against 830 µm).
 
@@ -53,8 +53,8 @@ Every device is drawn as rows of two-finger units, each a drain between two gate
 | folding sinks, nfet_01v8 | 2 × 32 of 25.94/12 | eight rows, ABBA and BAAB in turn, a dummy at each end |
 | NMOS cascodes, nfet_01v8 | 2 × 4 of 16/2 | islands ABBA, a dummy island at each end |
 | PMOS cascodes, pfet_01v8_lvt | 2 × 12 of 10/0.5 | islands ABBA × 3, a dummy island at each end |
-| mirror tops, pfet_01v8_lvt | 2 × 16 of 8/4 | two rows, ABBAABBA and BAABBAAB, a dummy at each end |
-| tail cascode, pfet_01v8_lvt | 112 of 7.5/0.5 | one row |
+| mirror tops, pfet_01v8_lvt | 2 × 8 of 16/4 | two rows, ABBA and BAAB, a dummy at each end |
+| tail cascode, pfet_01v8_lvt | 56 of 15/0.5 | one row |
 | tail, pfet_01v8 | 56 of 25/2 | two rows |
 
 The sink rows alternate ABBA and BAAB, so the two sinks share their centroid in x within each row and in y over the eight rows. The pair's rows do the same over two rows.
@@ -63,7 +63,7 @@ The pair's A and B units have different gate nets, so each unit gets a poly loop
 
 Sources and drains have met1 over every contact column and met2 buses across the fingers. The buses and the gate lines end on vertical met3 trunks, with the bias gates on the left and the rest on the right, and every port label sits on its trunk. The right-hand lanes are mirrored about OUT: from the cell outwards INP, INN, FOLDP with TOPP, MIRROR with TAILC, OUT, TAIL, and FOLDN with TOPN, so each folding node and each top node has the same neighbours on its side of OUT. lvtn covers each lvt row and stays clear of the standard-threshold devices' gates.
 
-Tap strips between the rows keep every diffusion within the 15 µm latch-up reach. Magic measures it from the tap contacts, so a row between two strips can be about 28 µm tall at most. The tail uses wide fingers, because the kit's models do not treat a narrow finger as a slice of a wide device.
+Tap strips between the rows keep every diffusion within the 15 µm latch-up reach. Magic measures it from the tap contacts, so a row between two strips can be about 28 µm tall at most. The tail, its cascode and the mirror tops use wide fingers, because the kit's models do not treat a narrow finger as a slice of a wide device, and because each finger is one more device in every simulation of the extracted core.
 
 The gate nets' series resistance comes from `make rc-check`, which extracts the cell with wire resistance as well as capacitance and reads each gate net's noise-equivalent resistance with `python3 -m kahu.gate_resistance`: the mean voltage at the 72 gates of a net when a unit current leaves its port shared equally among them. INP reads 12.3 Ω and INN 12.4 Ω (the drawing before this one had 511 Ω on INP, joined on li from one end, and 22 Ω on INN). Sign-off itself extracts capacitance only (`doc/crossings.md`).
 
