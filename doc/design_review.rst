@@ -155,18 +155,18 @@ The plan was reviewed before any design work, and the first transistor cut was t
    * - 29
      - The folding sinks, not the input pair, set ENC (169 e white and 98 e flicker at typical against the pair's 139 e and 125 e).
      - serious
-     - Stage 1 budgeted around the sinks: a 1.32 mA tail, the pair at W = 1440 um a side, sinks 830/12 at 735 uA with the Vdsat of the old L = 8 sinks, an RC filter on VBNC and a 2 Mohm VBP filter resistor. ``noise`` prints ENC split by device group.
+     - Stage 1 budgeted around the sinks: a 1.32 mA tail, the pair at W = 1440 um a side, sinks 830/12 at 735 uA with the Vdsat of the old L = 8 sinks, an RC filter on VBNC and a 2 Mohm VBP filter resistor with 81 pF to VDD. ``noise`` prints ENC split by device group.
      - ``noise`` (``enc``, ``enc_stretch``, project row ``enc_corners``); ``tests/test_enc.py`` (group split)
    * - 30
      - At fast_hot the pair kept 0.204 V against 0.133 V of Vdsat, fell to gm/Id 11.8, and the 10 pF rise was 172 ns. VBNC came from a diode whose voltage rose with temperature.
      - serious
-     - Speed from current: G_m1 of 8.0 mS a side at fast_hot (schematic operating point). VBNC from a replica of one sink under one cascode, referred to VSS. The Miller capacitor is 4.5 pF with a 4 kohm nulling resistor, because at 5 pF the rise was 151.7 ns at fast_hot (``doc/failures.md``).
+     - Speed from current: G_m1 of 8.0 mS a side at fast_hot (schematic operating point). VBNC from a replica of one sink under one cascode, referred to VSS. The Miller capacitor is 4 pF with a 4 kohm nulling resistor, because at 5 pF the rise was 151.7 ns at fast_hot on the schematic and at 4.5 pF 154.5 ns on the extracted core (``doc/failures.md``).
      - ``rise_stretch``, project row ``rise_corners``; ``headroom``
    * - 31
      - Isat follows IBIAS one for one, and the specification gave IBIAS no tolerance.
      - serious
      - IBIAS is stated as 10 uA +/- 5 % in the datasheet, and Isat is held at both ends.
-     - project row ``isat_ibias`` (``pulse`` at 9.5 and 10.5 uA, every corner)
+     - project row ``isat_ibias`` (``decay``, the pulse measurement without calibration, at 9.5 and 10.5 uA, every corner)
    * - 32
      - The overshoot figure clamped at 0 up to about 0.85 % of true overshoot, because the peak sat under the fitted tail line.
      - serious

@@ -31,40 +31,47 @@ kahu_stage1, kahu_feedback and kahu_cf are drawn by `layout/kahu_core.py` (`make
 
 ## Results
 
-The [datasheet](doc/datasheet.md) has every row with its figure at typical, its worst figure and its netlist, the main curves and the limits met in the field. The main rows, from the clean-clone CI run named below, with kahu_stage1, kahu_feedback and kahu_cf simulated from their extracted layout (capacitance only) and every other block from its schematic with junction areas and estimated wire loads, so signoff marks them "on the schematic":
+The [datasheet](doc/datasheet.md) has every row with its figure at typical, its worst figure and its netlist, the main curves, the product data and the limits met in the field. The main rows, from the clean-clone CI run named below, with kahu_stage1, kahu_feedback and kahu_cf simulated from their extracted layout (capacitance only) and every other block from its schematic with junction areas and estimated wire loads, so signoff marks them "on the schematic". Each row's worst corner is given by itself.
 
 | Row | Limit | typical | Worst | Where |
 |---|---|---|---|---|
-| Peak charge gain after trim | 4.5 to 5.5 mV/fC | 4.96 | 5.10 | slow_cold |
-| Nonlinearity, 10 to 60 fC | ≤ 0.5 % | 0.0095 | 0.016 | fast_hot |
-| Rise time 10-90 % | ≤ 250 ns | 135 | 172 | fast_hot |
-| Overshoot | ≤ 5 % | 0 | 0 | every corner |
+| Peak charge gain after trim | 4.5 to 5.5 mV/fC | 4.92 | 5.23 | slow_hot_passives_low |
+| Nonlinearity, 10 to 60 fC | ≤ 0.5 % | 0.0045 | 0.0093 | fast_hot |
+| Rise time 10-90 % | ≤ 250 ns | 90.9 | 135.4 | fast_hot |
+| Overshoot, signed | ≤ 5 % | −0.052 | −0.047 | fast_cold |
 | Baseline shift, 300 pA | ≤ 40 mV | 10.9 | 12.6 | slow_hot |
-| ENC, 10 pF, 1 us CR-RC | ≤ 450 e | 312 | 374 | fast_hot |
-| Injection error, codes 1 to 7 | ≤ 3 % | 0.066 | 0.55 | typical, mismatch sample 5 |
-| Quiescent power | ≤ 3.5 mW | 2.58 | | |
-| Whole circuit through the test sequence | ≤ 3 % | 0.14 | 0.17 | slow_hot |
-| Phase margin, with RST low and high | ≥ 55° | 72.8 | 64.0 | slow_hot_passives_low, 0 pF, bus on |
-| Start-up | ≤ 500 us | 33.1 | 37.6 | slow_cold |
-| Exit step 5 us after `done` (project row) | ≤ 5 mV | 0.49 | 0.76 | fast_hot |
-| Model against transistors, charge gain | ≤ 3 % | 0.028 | 0.42 | fast_hot |
+| ENC, 10 pF, 1 µs CR-RC | ≤ 450 e | 269 | 324 | fast_hot |
+| Injection error, codes 1 to 7, six corners | ≤ 3 % | 0.082 | 0.149 | slow_hot |
+| Injection error, 8 mismatch samples | ≤ 3 % | | 0.319 | typical, sample 8 |
+| Quiescent power at IBIAS 10.5 µA | ≤ 3.5 mW | 3.36 | | typical only; 3.20 at 10 µA, 3.71 at 10.5 µA and 1.98 V |
+| Whole circuit through the test sequence | ≤ 3 % | 0.16 | 0.20 | slow_hot_passives_low |
+| Phase margin, RST low, 0 and 10 pF, bus off and on | ≥ 55° | 81.6 | 66.0 | slow_hot_passives_low, 0 pF, bus on |
+| Phase margin, RST high (project) | ≥ 55° | 76.6 | 66.5 | fast_hot, 10 pF |
+| Start-up | ≤ 500 µs | 60.1 | 74.3 | slow_cold |
+| Isat from the decay (project) | 0.8 to 1.2 nA | 0.968 | 0.932 | slow_cold |
+| Isat at IBIAS 9.5 and 10.5 µA (project `isat_ibias`) | 0.8 to 1.2 nA | | 0.874 and 1.055 | slow_hot at 9.5 µA, fast_hot at 10.5 µA |
+| ENC at every corner (project `enc_corners`) | ≤ 350 e | 269 | 324 | fast_hot |
+| Rise time at every corner (project `rise_corners`) | ≤ 150 ns | 90.9 | 135.4 | fast_hot |
+| Model against transistors, charge gain | ≤ 3 % | 0.20 | 0.46 | fast_cold |
 | Sequencer bench, reset test, flow violations | 0 | 0, 0, 0 | | |
 | Sequencer slack, slow and fast corners | ≥ 0 ns | 0.430 and 0.115 | | |
-| ENC at typical (stretch) | ≤ 300 e | 312, missed | | |
-| Rise time (stretch) | ≤ 150 ns | 135 | 172, missed | fast_hot |
+| ENC at typical (stretch) | ≤ 300 e | 269, met | | |
+| Rise time (stretch) | ≤ 150 ns | 90.9 | 135.4, met | fast_hot |
 
-Every binding row is met at all six corners, and the two stretch rows are missed. Overshoot is clamped at 0 when the peak lies under the straight line fitted to the 1 to 3 µs tail, which it does at every corner (0.83 % of the step under the line at typical), and the `pulse` log then says so and gives the distance. The phase margin is read at the 0 dB crossings and reads 0 if the phase passes −180 degrees anywhere the loop gain is above 0 dB. The main configuration has the five corners of the specification and a sixth, `slow_hot_passives_low` (ss, 1.62 V, 70 °C, low resistors and capacitors), a crossing kept as a corner (`doc/crossings.md`).
+The cell rows run at five corners (the specification's; the sixth corner belongs to the main configuration only): the first stage's input noise at 160 kHz reads 3.62 nV/√Hz at typical and 4.36 at fast_hot (limit 5.5), Mf's current 0.983 to 0.989 nA (0.9 to 1.1), and kahu_cf's error against the MIM law 0.97 to 1.45 % (2 %). Every binding row is met at all six corners, and both stretch rows are met. Overshoot is read on OUT with the charge that Mf removed added back, as a signed figure; the small negative values mean that the corrected response at 3 µs after the pulse stands a little above its early peak, with no overshoot. The phase margin is read at the 0 dB crossings and reads 0 if the phase passes −180 degrees anywhere the loop gain is above 0 dB. The main configuration has the five corners of the specification and a sixth, `slow_hot_passives_low` (ss, 1.62 V, 70 °C, low resistors and capacitors), a crossing kept as a corner (`doc/crossings.md`).
+
+What sign-off does not run, written down: antenna rules are not run on the drawn cells; density rules run only on cells that ask for them, and none does; extraction for sign-off is capacitance only. The wires' resistance of kahu_stage1 is extracted once outside CI by `make rc-check`, recorded in `doc/crossings.md` with the gate nets' series resistance (12.3 Ω on INP, 12.4 Ω on INN).
 
 The planted faults are caught: the Miller capacitor taken from OUT fails `phase_margin`, the replica drawn and netlisted with one leg fails `feedback_isat` of kahu_feedback (and moves the model's Isat tenfold, see the datasheet), the input pair's well tap drawn to VDD fails `lvs` of kahu_stage1, and the sequencer skipping the last pulse of each code fails `sequencer_bench`.
 
-These figures come from one run of `.ci/run` in a clean clone with an empty HOME, on commit 2fca0d7 of 24 December 2026, the last commit that reaches code. It exited 0, pytest passed 509 tests, and every configuration printed SIGNOFF PASS. `signoff run` took 1284 s on 8 cores for all four configurations, of which the main configuration's rows took 777 s and its two faults 480 s. Benches run side by side, so a run's own time depends on the load. At typical, single runs took from 3 s (`supply`) and 6 s (`noise`) to 113 s (`startup`), 138 s (`linearity`) and 247 s (`whole`). CI prints each run's time after `signoff run` (`python3 -m kahu.bench_times`).
+These figures come from one run of `.ci/run` in a clean clone with an empty HOME, on commit fb18142 of 24 December 2026, the last commit that reaches code. It exited 0, pytest passed 658 tests, and every configuration printed SIGNOFF PASS. `signoff run` took 1764 s on 8 cores for all four configurations (the main configuration's rows 1344 s and its two faults 383 s), and the whole `.ci/run` 1833 s, while other simulations of the datasheet and the resistance check ran on the same machine at the lowest priority. Benches run side by side, so a run's own time depends on the load. At typical, single runs took from 5 s (`supply`) and 9 s (`noise`) to 173 s (`startup`), 206 s (`linearity`) and 436 s (`whole`). CI prints each run's time after `signoff run` (`python3 -m kahu.bench_times`).
 
 ## Commands
 
     make typical    # simulates the amplifier at typical and prints its figures
     make test       # builds the sequencer, the model and the drawn cells and runs the unit tests
 
-`make signoff` runs `signoff run` on every configuration in `signoff/`, which is what CI does after the unit tests (`.ci/run`). Outside CI, `make flow` runs the sequencer through the stock OpenROAD flow, `make crossings` runs the shortest benches at the crossings of `doc/crossings.md`, `make histogram` runs the many-pulse histogram and `make datasheet` makes every run and plot of the datasheet (matplotlib is needed for the plots only).
+`make signoff` runs `signoff run` on every configuration in `signoff/`, which is what CI does after the unit tests (`.ci/run`). Outside CI, `make flow` runs the sequencer through the stock OpenROAD flow, `make crossings` runs the shortest benches at the crossings of `doc/crossings.md`, `make rc-check` runs kahu_stage1 extracted with wire resistance (`doc/crossings.md`), `make histogram` runs the many-pulse histogram and `make datasheet` makes every run and plot of the datasheet (matplotlib is needed for the plots only).
 
 ## Sign-off
 
@@ -97,6 +104,7 @@ The `flow` bench runs kahu_seq through the stock OpenROAD flow for sky130hd with
 | `flow/` | the sequencer's OpenROAD configuration and SDC, the script that runs the flow, and the per-corner timing script |
 | `kahu/` | Python: every figure the benches compute (ENC, loop margins, pulse, linearity, injection, start-up and the rest), the headroom, model, sequencer and flow benches, the model fit, the field-limit runs, the histogram, the datasheet plots and bench run times |
 | `crossings/` | configurations and the make target for the crossing runs, kept outside `signoff/` |
+| `rccheck/` | configurations and the make target of the resistance check, kept outside `signoff/` |
 | `tests/` | pytest cases, inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `doc/` | the datasheet and its plots, the design review table, the crossing runs, the design failures met so far and the layout picture |

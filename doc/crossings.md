@@ -40,7 +40,7 @@ In `kahu_crossings`, `kahu_stage1`, `kahu_feedback` and `kahu_cf` are simulated 
 
 ## Results
 
-Four sets of runs were made. The last one holds for the design as it stands.
+Four sets of crossing runs were made, all on the design before the present first stage (1 mA tail, 960 µm pair, 5 pF Miller capacitor). They were not repeated on the present design, so the tables below describe that earlier design; the one crossing that matters most to the loop, `slow_hot_passives_low`, is a corner of `signoff/kahu.toml` and so holds every row of the present design in CI. The last run holds for that earlier design.
 
 ### Last run, after the bias repair
 
@@ -154,3 +154,23 @@ No binding row is missed in the last run and no run failed there. The stretch ri
 | `kahu` `pulse` | `fast_cold_passives_high` | 163.3 ns | `row rise_stretch, missed on the schematic: 163.3 ns (at most 150) at fast_cold_passives_high` |
 
 signoff labels these rows "on the schematic" because most blocks still are. The slowest rise (201 ns) is at `fast_hot_low_supply`, not at a slow corner, so fast silicon at low supply is the rise-time corner of these four. The supply gain there (0.097 V/V) is the closest figure to its limit.
+
+## Resistance check
+
+Sign-off extracts the drawn cells with capacitance only, which cannot show a gate net's series resistance: the earlier drawing of kahu_stage1 joined the INP gates on li from one end, 511 Ω of noise-equivalent gate resistance that put its input noise at 6.18 nV/√Hz at fast_hot. `make rc-check` extracts kahu_stage1 with wire resistance as well (`parasitics = "rc"`, `rccheck/kahu_stage1_rc.toml`), runs the cell's own `stage1` bench at its five corners, reads each gate net's noise-equivalent resistance from that netlist (`python3 -m kahu.gate_resistance`, the mean voltage at a net's gates for a unit current shared equally among them out of its port), and runs `noise` at typical and fast_hot on the amplifier with that netlist in the core (`rccheck/kahu_rc.toml`). Both configurations include their counterpart in `signoff/` and set `patience = 3`, because the resistance network makes each run several times longer. They live outside `signoff/`, so CI never runs them; sign-off stays with capacitance-only extraction.
+
+`make rc-check`, started on Thu Dec 24 18:51:57 UTC 2026 on commit fb18142 (the design of the CI run in the README; the uncommitted changes of that moment were to documents and to the check's own make target and configurations), while the datasheet runs shared the machine:
+
+| Figure | Limit | typical | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|---|
+| `stage1_noise`, nV/√Hz, rc extraction | ≤ 5.5 | 3.77 | 3.56 | 4.03 | 3.60 | 4.39 |
+| `stage1_noise`, nV/√Hz, sign-off's capacitance-only extraction (CI run) | ≤ 5.5 | 3.62 | 3.42 | 3.88 | 3.46 | 4.36 |
+
+| Gate net | Noise-equivalent series resistance | Gates |
+|---|---|---|
+| INP | 12.3 Ω | 72 |
+| INN | 12.4 Ω | 72 |
+
+@RC_ENC@
+
+History: on the earlier drawing, with the INP gates on li, the same kind of extraction read 511 Ω on INP and 22 Ω on INN, 6.18 nV/√Hz at fast_hot and ENC 367 e at typical (design review, finding 28).

@@ -84,7 +84,7 @@ The first whole-curve reading took the least distance of the phase from -180 deg
 The first netlist of the wider pair had one 1440/0.5 device a side and a 1400/2 tail. ngspice found no model bin for them: the kit's bins for pfet_01v8 and pfet_01v8_lvt stop near W = 1000 um a device. Each of these is now two equal instances (720/0.5 and 700/2), which the drawn rows split into fingers anyway.
 
 ## Rise against phase margin at 1.32 mA
-With the new stage 1, C_c = 5 pF and R_z = 3 kohm gave a 133 ns rise at fast_hot but only 59.6 degrees at slow_hot_passives_low with no sensor and the test bus on. R_z = 4 kohm raised that margin to 75 degrees and slowed the rise at fast_hot to 151.7 ns, over the 150 ns stretch row. C_c is now 4.5 pF with R_z = 4 kohm: 142.3 ns at fast_hot and at least 72.3 degrees (schematic, `signoff sim signoff/kahu.toml pulse loop --schematic --samples 0`). The plan kept C_c at 5 pF; the extra G_m1 is not enough for that at fast_hot.
+With the new stage 1, C_c = 5 pF and R_z = 3 kohm gave a 133 ns rise at fast_hot but only 59.6 degrees at slow_hot_passives_low with no sensor and the test bus on. R_z = 4 kohm raised that margin to 75 degrees and slowed the rise at fast_hot to 151.7 ns, over the 150 ns stretch row. C_c = 4.5 pF with R_z = 4 kohm gave 142.3 ns at fast_hot and at least 72.3 degrees on the schematic (`signoff sim signoff/kahu.toml pulse loop --schematic --samples 0`), but 154.5 ns on the extracted core, where the drawn first stage adds its folding-node capacitance. C_c is now 4 pF: 135.4 ns at fast_hot and at least 66.0 degrees (RST low) and 66.5 degrees (RST high) on the extracted core. The plan kept C_c at 5 pF; the extra G_m1 is not enough for that at fast_hot.
 
 ## Folding nodes follow the sinks, not a fixed 0.36 V
 The plan asked for folding nodes at 0.36 V +/- 20 mV at every corner. A VBNC line made of a sink replica in triode under a cascode replica, both referred to VSS, puts them 0.1 V above the sinks' own Vdsat, which itself runs from 0.24 V (slow_cold) to 0.29 V (fast_hot). The folding nodes then sit at 0.34 to 0.41 V (schematic operating points). Holding them at a fixed level would take margin from the sinks exactly where their Vdsat is highest, so the line keeps the tracking, and `headroom` judges every stage-1 device in four states at six corners.
@@ -97,3 +97,12 @@ With the 1.32 mA tail the PMOS cascodes on the mirror side kept only 55 mV above
 
 ## p+ implant gap between the guard ring and the NMOS block
 The first drawing of the closed guard ring around the pair's well left 0.25 um of psdm gap to the NMOS block's tap ring below it (psdm.1 asks 0.38 um). Both rings are VSS taps, so one implant now covers the gap.
+
+## VDD-to-OUT gain of 0.106 V/V at fast_hot on the extracted core
+The first full run of the new core read 0.106 V/V at fast_hot (158 kHz) against the 0.1 V/V project row; the schematic had read 0.077. Driving the ripple into one block's supply at a time showed that the bias block and stage 1 together gave 0.22 V/V and stage 2 0.14 V/V, partly cancelling. Within the first pair, VBP followed VDD to within 0.16 %, and the 1.32 mA tail (about 10.6 mS) turned that into a ripple current that moved the tail node by 2.1 mV/V and both folding nodes with it. A VBP held on VDD by an ideal 1 nF brought the gain to 0.074. The VBP filter now has 24 units (81 pF) to VDD in place of 8, and the gain reads 0.088 at fast_hot on the extracted core.
+
+## CI past 30 minutes
+The first CI run of the new core took 2233 s in `signoff run`: 1438 s of rows and 756 s of planted faults. The drawn first stage has 472 devices, each finger one BSIM instance, and every bench slowed by about half; the Miller fault's loop runs oscillate and took 130 s each. The runs now spend less time where nothing is read: `isat_ibias` comes from a deck with the measurement pulse only (`benches/decay.sp`), the calibration pulse of `pulse` and `loop` comes 1 us into a 2.5 us run instead of 3 us into 4.5 or 6.5 us (the same codes, gains and margins to five digits at three corners), and the tail cascode and mirror tops have fingers twice as wide (72 fewer devices).
+
+## Histogram run stopped on the noise source
+`make histogram` on this design stopped at 1.2 ms: ngspice gave up with "timestep too small" on the branch of the seeded noise source, a piecewise-linear voltage stepping into a small capacitor on IN, in the model run around the sequencer. The same run on the design before it finished (285.5 e of read width). The model's parameters moved with the new core (gain-bandwidth 216 MHz at typical against 142 MHz); why the solver fails at that step was not traced. Not repaired yet: the model's rows in CI (`model_gain`, `sequencer_bench`) do not use the noise source and are met, and the datasheet leaves the histogram out until the run finishes.
