@@ -289,9 +289,16 @@ def figures_page(runs, enc, loop_marks, settle, ramp, recovered, pins, supply):
         lines.append("")
 
     curves, worst = enc
+
+    def sensor_at_limit(points):
+        # a corner whose ENC stays under the limit over the whole sweep says so
+        if max(points.values()) < ENC_LIMIT:
+            return f"beyond {max(points):g}"
+        return f"{capacitance_at(points, ENC_LIMIT):.1f}"
+
     section("ENC", ["noise_cdet"], ["Corner", "ENC at 10 pF (e)", "e/pF from 10 to 15 pF", "Sensor at 450 e (pF)"],
             [(corner, f"{points[10.0]:.0f}", f"{(points[15.0] - points[10.0]) / 5:.1f}",
-              f"{capacitance_at(points, ENC_LIMIT):.1f}") for corner, points in curves.items()]
+              sensor_at_limit(points)) for corner, points in curves.items()]
             + [("worst at 10 pF", worst, "", "")])
     section("Loop", ["loop"], ["Case", "Crossover (MHz)", "Phase margin (deg)", "Gain margin (dB)"],
             [(label, f"{frequency / 1e6:.3g}", f"{margin:.1f}", "" if gain is None else f"{gain:.1f}")

@@ -60,7 +60,7 @@ The [datasheet](doc/datasheet.md) has every row with its figure at typical, its 
 
 The cell rows run at five corners (the specification's; the sixth corner belongs to the main configuration only): the first stage's input noise at 160 kHz reads 3.62 nV/√Hz at typical and 4.36 at fast_hot (limit 5.5), Mf's current 0.983 to 0.989 nA (0.9 to 1.1), and kahu_cf's error against the MIM law 0.97 to 1.45 % (2 %). Every binding row is met at all six corners, and both stretch rows are met. Overshoot is read on OUT with the charge that Mf removed added back, as a signed figure; the small negative values mean that the corrected response at 3 µs after the pulse stands a little above its early peak, with no overshoot. The phase margin is read at the 0 dB crossings and reads 0 if the phase passes −180 degrees anywhere the loop gain is above 0 dB. The main configuration has the five corners of the specification and a sixth, `slow_hot_passives_low` (ss, 1.62 V, 70 °C, low resistors and capacitors), a crossing kept as a corner (`doc/crossings.md`).
 
-What sign-off does not run, written down: antenna rules are not run on the drawn cells; density rules run only on cells that ask for them, and none does; extraction for sign-off is capacitance only. The wires' resistance of kahu_stage1 is extracted once outside CI by `make rc-check`, recorded in `doc/crossings.md` with the gate nets' series resistance (12.3 Ω on INP, 12.4 Ω on INN).
+What sign-off does not run, written down: antenna rules are not run on the drawn cells; density rules run only on cells that ask for them, and none does; extraction for sign-off is capacitance only. The wires' resistance of kahu_stage1 is extracted once outside CI by `make rc-check`, recorded in `doc/crossings.md`: the gate nets' series resistance is 12.3 Ω on INP and 12.4 Ω on INN, the first stage's input noise 3.56 to 4.39 nV/√Hz over its five corners, and ENC with that netlist 280 e at typical and 327 e at fast_hot.
 
 The planted faults are caught: the Miller capacitor taken from OUT fails `phase_margin`, the replica drawn and netlisted with one leg fails `feedback_isat` of kahu_feedback (and moves the model's Isat tenfold, see the datasheet), the input pair's well tap drawn to VDD fails `lvs` of kahu_stage1, and the sequencer skipping the last pulse of each code fails `sequencer_bench`.
 

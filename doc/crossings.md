@@ -171,6 +171,10 @@ Sign-off extracts the drawn cells with capacitance only, which cannot show a gat
 | INP | 12.3 Ω | 72 |
 | INN | 12.4 Ω | 72 |
 
-@RC_ENC@
+| Figure | Limit | Read |
+|---|---|---|
+| `noise.enc_e`, amplifier with the rc-extracted first stage | ≤ 300 at typical (stretch), ≤ 350 at every corner (project row), ≤ 450 (specification) | 279.8 e at typical, 326.9 e at fast_hot |
+
+The same figures on sign-off's capacitance-only extraction in the CI run are 268.6 and 324.0 e, so the wires' resistance adds about 11 e at typical and 3 e at fast_hot. Every figure of the check is met. The target's own fast_hot `noise` run was killed by the kernel for memory (its ngspice held 7.7 GB while the datasheet runs shared the machine), so the target ended with a failure; that one run was then made again alone with the same command restricted to fast_hot (`signoff sim rccheck/kahu_rc.toml noise --corner fast_hot -j 1 --out build/rccheck/noise_fast_hot`), which gave the 326.9 e above. Each rc `noise` run needs about 8 GB of memory and about 30 minutes.
 
 History: on the earlier drawing, with the INP gates on li, the same kind of extraction read 511 Ω on INP and 22 Ω on INN, 6.18 nV/√Hz at fast_hot and ENC 367 e at typical (design review, finding 28).

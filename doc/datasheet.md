@@ -81,7 +81,7 @@ The digital pins are CMOS inputs at VDD levels with no pull-up or pull-down; dri
 | IBIAS pin voltage (the sink's compliance) | 0.30 | 0.535 | 0.79 V | the pin sits one diode below VDD, so the external sink must hold its current with as little as 0.30 V across it (slow_cold, 10.5 µA; `pins` run, 9.5 to 10.5 µA, six corners) |
 | VREF | | 0.3 V | | simulated behind 100 Ω; the sensor returns to VREF, so noise on VREF reaches both inputs alike and OUT sees it once, not C_t/Cf times. Noise on VREF shaped by the 1 µs CR-RC adds to ENC at 0.80 µV a electron: 100 µV rms adds about 125 e in quadrature. A larger source impedance was not run. |
 | VTEST | | 0.85 V | | simulated behind 100 Ω; only read in test mode, where a step of n units moves OUT by n × VTEST/(16 + TRIM), so VTEST's error and noise scale the test step one for one. Behind 10 kΩ the code-7 step is unchanged to 0.001 % and the plates' rise slows from 1.75 to 3.07 ns at typical (`pins` run). |
-| VDD noise, 10 kHz to 1 MHz | | | 2.8 mV rms | from the largest VDD-to-OUT gain (0.088 V/V at fast_hot, CI run, extracted core): 1 mV of in-band ripple gives about 110 e at OUT, and 2.8 mV rms added in quadrature takes the worst ENC at 10 pF (324 e, fast_hot) to the 450 e limit |
+| VDD noise, 10 kHz to 1 MHz | | | 2.85 mV rms | from the largest VDD-to-OUT gain (0.088 V/V at fast_hot, CI run, extracted core): 1 mV of in-band ripple gives about 110 e at OUT, and 2.85 mV rms added in quadrature takes the worst ENC at 10 pF (324 e, fast_hot) to the 450 e limit |
 | Mean current into IN (leakage plus pulse rate × charge) | | | below Isat | Isat is 0.88 nA at the least (IBIAS 9.5 µA, slow_hot), so keep the mean under about 0.8 nA; see "Limits in the field" |
 | IN pad leakage | | | 300 pA | the baseline-shift row is met at 300 pA (12.6 mV at slow_hot); the shift is −Ut ln(1 − I/Isat) |
 | IN pad and sensor capacitance | | 10 pF | | ENC rises by about 17 e a pF past 10 pF at typical and 21 at fast_hot (`noise` with the sensor swept); the pad's own capacitance adds to the sensor's. The 10 pF rise time and the phase margin are held at 0 and 10 pF. |
@@ -190,7 +190,7 @@ The pair and the sinks lead, with Mf and its replica next. From typical to fast_
 
 ## Typical curves
 
-Made by one `make datasheet` run on 24 December 2026 (the runs, under `build/datasheet`) and `python3 -m kahu.plots` (the pictures), on the extracted core, at typical unless a corner is named. Each picture names its run and commit at its foot. The runs were made on commit fb18142, the design of the CI run; "with uncommitted changes" there means edits to documents and to the resistance check's configuration, which no datasheet run reads.
+Made by the `make datasheet-*` targets on 24 December 2026 (the runs, under `build/datasheet`; `datasheet-recovery` and `datasheet-pins` were started by themselves beside `datasheet-field`, whose stamp was moved into its folder by hand after its make was stopped) and `python3 -m kahu.plots` (the pictures), on the extracted core, at typical unless a corner is named. Each picture names its run and commit at its foot. The runs were made on commit fb18142, the design of the CI run; "with uncommitted changes" there means edits to documents and to the resistance check's configuration, which no datasheet run reads.
 
 **Start-up.** `startup` at typical: VDD and IBIAS ramp over 10 µs, RST is held to 30 µs. While RST is high, OUT follows IN through the reset path and swings between the rails as the bias comes up; it is not valid until after the release. OUT and the replica gate (IREP) are within 5 mV of their operating-point values at 60.1 µs (74.3 µs at slow_cold in the CI run).
 
@@ -208,11 +208,11 @@ Made by one `make datasheet` run on 24 December 2026 (the runs, under `build/dat
 
 ![loop gain and phase](plots/loop.png)
 
-**Baseline shift against leakage.** Settled OUT − VREF while the sensor leaks, with −Ut ln(1 − I/Isat) drawn over it for Ut = kT/q and the Isat of the kahu_feedback block run. @LEAKAGE_TEXT@
+**Baseline shift against leakage.** Settled OUT − VREF while the sensor leaks, with −Ut ln(1 − I/Isat) drawn over it for Ut = kT/q and the Isat of the kahu_feedback block run. The transistors sit 1.9 mV (21 %) above the law at 300 pA (10.9 against 9.1 mV) and 1.7 mV above it at 900 pA (62.7 against 60.9 mV). Mf is a stack of four units, whose small-signal slope is a little softer than one device's.
 
 ![baseline against leakage](plots/leakage.png)
 
-**Decay ramp under leakage.** A 60 fC pulse at typical with 300 and 600 pA of leakage; the tail falls at (Isat − I)/Cf. @RAMP_TEXT@
+**Decay ramp under leakage.** A 60 fC pulse at typical with 300 and 600 pA of leakage; the tail falls at (Isat − I)/Cf. The ramp reads 4.90, 3.43 and 1.96 mV/µs at 0, 300 and 600 pA, against 4.85, 3.38 and 1.90 mV/µs from (Isat − I)/Cf with the block run's Isat of 0.986 nA, about 1 % to 3 % steeper.
 
 ![decay ramp](plots/decay_ramp.png)
 
@@ -224,22 +224,22 @@ Made by one `make datasheet` run on 24 December 2026 (the runs, under `build/dat
 
 ## Limits in the field
 
-The amplifier keeps its gain as long as the mean current into IN stays below Isat. Past it, Mf cannot return the charge and OUT runs to its clip near 1.19 V. These limits come from the same `make datasheet` run (`python3 -m kahu.field`), at typical on the extracted core, where Isat is 0.986 nA.
+The amplifier keeps its gain as long as the mean current into IN stays below Isat. Past it, Mf cannot return the charge and OUT runs to its clip near 1.19 V. These limits come from the same `make datasheet` run (`python3 -m kahu.field`, the `field` run), at typical on the extracted core, where Isat is 0.986 nA in the kahu_feedback block run.
 
 | Limit | Measured | Against Isat |
 |---|---|---|
-| Largest mean input current with 60 fC pulses | 1.0 nA holds (every 60 µs, OUT tops at 0.68 V), 1.2 nA does not (every 50 µs, the steps collapse after 12 pulses) | 1.0 to 1.2 × Isat |
-| Leakage at which the gain falls by 5 % | 1.02 nA (gain within 0.2 % up to 1.00 nA, 4 % low at 1.02 nA, OUT at its clip at 1.05 nA) | 1.03 × Isat |
+| Largest mean input current with 60 fC pulses | 1.0 nA holds (every 60 µs, OUT tops at 0.67 V), 1.2 nA does not (every 50 µs, the steps collapse after 13 pulses; every 40 µs after 7) | 1.0 to 1.2 × Isat |
+| Leakage at which the gain falls by 5 % | 1.02 nA (gain within 0.1 % up to 1.00 nA, 1.2 % low at 1.02 nA, OUT at its clip at 1.05 nA) | 1.04 × Isat |
 | Baseline shift at 300 pA, 600 pA and 900 pA | 10.9, 27.2 and 62.7 mV | −Ut ln(1 − I/Isat) |
 
-With a 10 pF sensor, a pulse rate R and a charge Q, R·Q plus the leakage must therefore stay below about 1 nA, with some margin for the slow corners and for mismatch (Isat from 0.92 to 1.03 nA). 60 fC pulses every 50 µs already pile up.
+With a 10 pF sensor, a pulse rate R and a charge Q, R·Q plus the leakage must therefore stay below about 1 nA, with some margin for the slow corners, the IBIAS tolerance and mismatch (Isat from 0.87 nA at 9.5 µA and slow_hot to 1.09 nA in the mismatch samples, CI run). 60 fC pulses every 50 µs already pile up.
 
 | Overload charge | Back within 2 mV | Q/Isat |
 |---|---|---|
 | 100 fC | 115 µs | 101 µs |
 | 200 fC | 212 µs | 203 µs |
-| 500 fC | 400 µs | 507 µs |
-| 1 pC | 522 µs | 1014 µs |
+| 500 fC | 406 µs | 507 µs |
+| 1 pC | 543 µs | 1014 µs |
 
 Up to about 200 fC the output ramps down at Isat/Cf as the law predicts. Larger charges clip OUT at 1.19 V, the loop opens and IN leaves VREF, so Mf sees more than the saturated voltage and returns the charge faster than Q/Isat.
 
