@@ -64,7 +64,7 @@ What sign-off does not run, written down: antenna rules are not run on the drawn
 
 The planted faults are caught: the Miller capacitor taken from OUT fails `phase_margin`, the replica drawn and netlisted with one leg fails `feedback_isat` of kahu_feedback (and moves the model's Isat tenfold, see the datasheet), the input pair's well tap drawn to VDD fails `lvs` of kahu_stage1, and the sequencer skipping the last pulse of each code fails `sequencer_bench`.
 
-These figures come from one run of `.ci/run` in a clean clone with an empty HOME, on commit fb18142 of 24 December 2026, the last commit that reaches code. It exited 0, pytest passed 658 tests, and every configuration printed SIGNOFF PASS. `signoff run` took 1764 s on 8 cores for all four configurations (the main configuration's rows 1344 s and its two faults 383 s), and the whole `.ci/run` 1833 s, while other simulations of the datasheet and the resistance check ran on the same machine at the lowest priority. Benches run side by side, so a run's own time depends on the load. At typical, single runs took from 5 s (`supply`) and 9 s (`noise`) to 173 s (`startup`), 206 s (`linearity`) and 436 s (`whole`). CI prints each run's time after `signoff run` (`python3 -m kahu.bench_times`).
+These figures come from one run of `.ci/run` in a clean clone with an empty HOME, on commit fb18142 of 24 December 2026, the last commit that reaches code. It exited 0, pytest passed 658 tests, and every configuration printed SIGNOFF PASS. `signoff run` took 1764 s on 8 cores for all four configurations (the main configuration's rows 1344 s and its two faults 383 s), and the whole `.ci/run` 1833 s, while other simulations of the datasheet and the resistance check ran on the same machine at the lowest priority. A second clean-clone run on commit ce45ed5 (the same code, with only documents, the datasheet plot script and the resistance check's configuration changed), with nothing else running, exited 0 with SIGNOFF PASS on all four configurations and 658 tests passed: `signoff run` took 1506 s (rows 1092 s, faults 384 s) and the whole `.ci/run` 1559 s, under 30 minutes on 8 cores. Benches run side by side, so a run's own time depends on the load. At typical, single runs took from 5 s (`supply`) and 9 s (`noise`) to 173 s (`startup`), 206 s (`linearity`) and 436 s (`whole`). CI prints each run's time after `signoff run` (`python3 -m kahu.bench_times`).
 
 ## Commands
 
