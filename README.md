@@ -21,9 +21,9 @@ kahu-charge is a low-noise charge-sensitive amplifier for a mixed-signal microco
  IBIAS, RST --[kahu_bias] mirrors, tracking cascode lines, filtered lines, 10 nA replica feed
 ```
 
-The sensor pulls charge out of IN, stage 2 inverts and the follower does not, so OUT steps up by Q/Cf. Cf is built from the 10 fF injection unit, 16 units for the main plate and 1, 2 and 4 for the trim bits, and the tester picks the TRIM code nearest to 5 mV/fC (code 4 at typical, 20 units). An injected code n therefore steps OUT by n × VTEST/(16 + TRIM) at every cap corner. The input pair sits in its own n-well on its tail, so VDD ripple does not reach IN. While RST is high, IN is tied to OUT, the bias filters are bypassed, and the replica gets an extra current until its gate is within about 60 mV of its working level, so the amplifier is biased by the end of the power-on reset and a short reset during a test leaves OUT where it was.
+The sensor pulls charge out of IN, stage 2 inverts and the follower does not, so OUT steps up by Q/Cf. Cf is built from the 10 fF injection unit, 16 units for the main plate and 1, 2 and 4 for the trim bits, and the tester picks the TRIM code nearest to 5 mV/fC (code 4 at typical, 20 units). An injected code n therefore steps OUT by n × VTEST/(16 + TRIM) at every cap corner. The input pair sits in its own n-well on its tail, so VDD ripple does not reach IN. While RST is high, IN is tied to OUT, the bias filters are bypassed, and the replica gets an extra current until its gate is within about 60 mV of its working level, so a short reset during a test leaves OUT where it was. With RST released 20 µs after VDD is within range, the replica is still short of its working level at the release. OUT and the replica settle within 74.3 µs of the ramp's start at slow_cold in the `startup` run (a 10 µs ramp of VDD and IBIAS, RST released at 30 µs), so OUT is valid from then.
 
-In test mode the sequencer (`rtl/kahu_seq.sv`) holds RST through `amp_reset` for 4 µs as it enters and as it leaves, steps the injection codes 1 to 7 and strobes `sample` before and after each plate edge. A Verilog-A model (`model/kahu_csa.va`) takes its parameters from block runs at each corner and carries the sequencer's own bench and a many-pulse histogram.
+In test mode the sequencer (`rtl/kahu_seq.sv`) holds RST through `amp_reset` for 4 µs as it enters and as it leaves, steps the injection codes 1 to 7 and strobes `sample` before and after each plate edge. A Verilog-A model (`model/kahu_csa.va`) takes its parameters from block runs at each corner and runs the sequencer's own bench. The many-pulse amplitude histogram around the model does not finish on this design and stands in `signoff/pending`.
 
 kahu_stage1, kahu_feedback and kahu_cf are drawn by `layout/kahu_core.py` (`make layout`). The picture is made by `make layout-plot`, outside CI.
 
@@ -71,7 +71,7 @@ These figures come from one run of `.ci/run` in a clean clone with an empty HOME
     make typical    # simulates the amplifier at typical and prints its figures
     make test       # builds the sequencer, the model and the drawn cells and runs the unit tests
 
-`make signoff` runs `signoff run` on every configuration in `signoff/`, which is what CI does after the unit tests (`.ci/run`). Outside CI, `make flow` runs the sequencer through the stock OpenROAD flow, `make crossings` runs the shortest benches at the crossings of `doc/crossings.md`, `make rc-check` runs kahu_stage1 extracted with wire resistance (`doc/crossings.md`), `make histogram` runs the many-pulse histogram and `make datasheet` makes every run and plot of the datasheet (matplotlib is needed for the plots only).
+`make signoff` runs `signoff run` on every configuration in `signoff/`, which is what CI does after the unit tests (`.ci/run`). Outside CI, `make flow` runs the sequencer through the stock OpenROAD flow, `make crossings` runs the shortest benches at the crossings of `doc/crossings.md`, `make rc-check` runs kahu_stage1 extracted with wire resistance (`doc/crossings.md`), `make histogram` starts the many-pulse histogram (it stops at 1.2 ms on this design, see the design failures) and `make datasheet` makes every run and plot of the datasheet (matplotlib is needed for the plots only).
 
 ## Sign-off
 

@@ -9,7 +9,7 @@ The five locked corners move the passives together with the transistors. Slow si
 | `slow_hot_passives_low` | ss | 1.62 V | 70 C | low |
 | `fast_cold_passives_high` | ff | 1.98 V | 0 C | high |
 
-The passives matter in two places. Cf, the trim units and the injection units are MIM, so the MIM corner sets how far the trim search has to reach (about -12.6 % and +13.6 % on the 0.2 pF total). The Miller nulling resistor in stage 2 (`XRZ`), the 1 Mohm reset path in `kahu_cfswitch` and the bias filter resistors are `res_high_po`, so the resistor corner moves the stage-2 zero and the reset zero. The last two crossings put the low passives on the slowest transistors and the high passives on the fastest, so the trim ends up at one end of its range (code 7 or code 1) while the loop runs at its slowest or fastest. The second crossing puts fast transistors at 1.62 V and 70 C, which checks that the fast corner does not rely on the extra 0.36 V of supply for its headroom and rise time.
+The passives matter in two places. Cf, the trim units and the injection units are MIM, so the MIM corner sets how far the trim search has to reach. The model fit of the CI run puts the main plate (cmain) at 130.5 fF at the cap-low corners and 194.8 fF at the cap-high corners against 160.4 fF at typical, -18.6 % and +21.4 %, and the cap-low corners need code 7, the end of the trim's range. The Miller nulling resistor in stage 2 (`XRZ`), the 1 Mohm reset path in `kahu_cfswitch` and the bias filter resistors are `res_high_po`, so the resistor corner moves the stage-2 zero and the reset zero. The last two crossings put the low passives on the slowest transistors and the high passives on the fastest, so the trim ends up at or near one end of its range (code 7 or code 1) while the loop runs at its slowest or fastest. The second crossing puts fast transistors at 1.62 V and 70 C, which checks that the fast corner does not rely on the extra 0.36 V of supply for its headroom and rise time.
 
 ## Running the crossings
 

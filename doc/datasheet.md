@@ -81,7 +81,7 @@ The digital pins are CMOS inputs at VDD levels with no pull-up or pull-down; dri
 | IBIAS pin voltage (the sink's compliance) | 0.30 | 0.535 | 0.79 V | the pin sits one diode below VDD, so the external sink must hold its current with as little as 0.30 V across it (slow_cold, 10.5 µA; `pins` run, 9.5 to 10.5 µA, six corners) |
 | VREF | | 0.3 V | | simulated behind 100 Ω; the sensor returns to VREF, so noise on VREF reaches both inputs alike and OUT sees it once, not C_t/Cf times. Noise on VREF shaped by the 1 µs CR-RC adds to ENC at 0.80 µV a electron: 100 µV rms adds about 125 e in quadrature. A larger source impedance was not run. |
 | VTEST | | 0.85 V | | simulated behind 100 Ω; only read in test mode, where a step of n units moves OUT by n × VTEST/(16 + TRIM), so VTEST's error and noise scale the test step one for one. Behind 10 kΩ the code-7 step is unchanged to 0.001 % and the plates' rise slows from 1.75 to 3.07 ns at typical (`pins` run). |
-| VDD noise, 10 kHz to 1 MHz | | | 2.85 mV rms | from the largest VDD-to-OUT gain (0.088 V/V at fast_hot, CI run, extracted core): 1 mV of in-band ripple gives about 110 e at OUT, and 2.85 mV rms added in quadrature takes the worst ENC at 10 pF (324 e, fast_hot) to the 450 e limit |
+| VDD noise, 10 kHz to 1 MHz | | | 2.85 mV rms | from the largest VDD-to-OUT gain (0.088 V/V at fast_hot, CI run, extracted core): 1 mV of in-band ripple gives about 110 e at OUT, and 2.85 mV rms added in quadrature takes the worst ENC at 10 pF (324 e, fast_hot) to the 450 e limit. This holds with negligible capacitance from the IBIAS pin to VSS. The stage-2 load takes its gate from the IBIAS pin, and a pad and an external sink on the pin keep that gate from following VDD. The gain then misses 0.1 V/V at several corners, and the allowance is smaller in proportion. |
 | Mean current into IN (leakage plus pulse rate × charge) | | | below Isat | Isat is 0.88 nA at the least (IBIAS 9.5 µA, slow_hot), so keep the mean under about 0.8 nA; see "Limits in the field" |
 | IN pad leakage | | | 300 pA | the baseline-shift row is met at 300 pA (12.6 mV at slow_hot); the shift is −Ut ln(1 − I/Isat) |
 | IN pad and sensor capacitance | | 10 pF | | ENC rises by about 17 e a pF past 10 pF at typical and 21 at fast_hot (`noise` with the sensor swept); the pad's own capacitance adds to the sensor's. The 10 pF rise time and the phase margin are held at 0 and 10 pF. |
@@ -106,7 +106,7 @@ The digital pins are CMOS inputs at VDD levels with no pull-up or pull-down; dri
 ```
 
 - **Sensor and return.** The sensor sits between IN and VREF. Returning it to VSS would put VSS noise across it and, through C_t/Cf, on OUT.
-- **Power-on RST.** Hold RST high while VDD and IBIAS come up and for at least 20 µs after VDD is within range. In the `startup` run (VDD ramped over 10 µs, RST released at 30 µs) OUT and the replica gate are within 5 mV of their settled values 74.3 µs after the ramp starts at the slowest corner (slow_cold, CI run); OUT is not valid while RST is high (see the start-up curve).
+- **Power-on RST.** Hold RST high while VDD and IBIAS come up and for at least 20 µs after VDD is within range. With RST released 20 µs after VDD is within range, the replica is still short of its working level at the release. OUT and the replica settle within 74.3 µs of the ramp's start at slow_cold in the `startup` run (VDD and IBIAS ramped over 10 µs, RST released at 30 µs, CI run), so OUT is valid from then. OUT is not valid while RST is high (see the start-up curve).
 - **Setting TRIM in production.** The tester applies a known external charge (a voltage step through a known test capacitor onto IN, 30 fC for example) at TRIM code 4, reads the step, and picks the code nearest to 5 mV/fC, one unit a code, as the `pulse` bench does. The on-chip injection cannot set the gain, because it checks a ratio: code n steps OUT by n × VTEST/(16 + TRIM) whatever the MIM corner, so it confirms the trim code and the plates, not the absolute gain.
 - **Reset during operation.** RST may be pulsed at any time to clear an overload; a reset in a test leaves OUT where it was (see test mode).
 
@@ -145,7 +145,7 @@ Every row of the specification and of the project, with its limit, its figure at
 | Phase margin with RST high, 0 and 10 pF (project) | ≥ 55° | 76.6 | 66.5 | fast_hot, 10 pF | extracted core |
 | Start-up to settled output and replica | ≤ 500 µs | 60.1 | 74.3 | slow_cold | extracted core |
 | OUT 5 µs after `done`, from its baseline (project) | ≤ 5 mV | 0.59 | 0.80 | fast_hot | extracted core, sequencer in Icarus |
-| VDD-to-OUT gain, 10 kHz to 1 MHz (project) | ≤ 0.1 V/V | 0.048 | 0.088 | fast_hot | extracted core |
+| VDD-to-OUT gain, 10 kHz to 1 MHz, negligible capacitance on IBIAS (project) | ≤ 0.1 V/V | 0.048 | 0.088 | fast_hot | extracted core |
 | Saturation margin, idle, at 60 fC at code 4 and at the trimmed code with 300 pA, and with RST high (project) | ≥ 50 mV | 115 | 55.6 | fast_hot | extracted core |
 | Isat from the pulse decay (project) | 0.8 to 1.2 nA | 0.968 | 0.932 to 1.000 | slow_cold, fast_cold | extracted core |
 | Isat, 8 mismatch samples (project) | 0.8 to 1.2 nA | | 0.893 to 1.093 | typical | extracted core |
@@ -164,7 +164,7 @@ Every row of the specification and of the project, with its limit, its figure at
 | ENC at typical (stretch) | ≤ 300 e | 269, met | | | extracted core |
 | Rise time (stretch) | ≤ 150 ns | 90.9 | 135.4, met | fast_hot | extracted core |
 
-Power at typical is 3.20 mW at IBIAS 10 µA, 3.36 mW at 10.5 µA (the row's figure), and 3.71 mW at 10.5 µA and 1.98 V, the largest that the operating conditions allow (the `power` bench prints all three). Overshoot is read on OUT with the charge that Mf removed added back (OUT + (1/Cf)∫I_Mf dt, from Mf's own current in the run), as the corrected peak over the corrected value 3 µs after the pulse, minus one; the small negative figures say the response has no overshoot. The phase margins are read at the 0 dB crossings, and the bench would read 0 if the phase passed −180° anywhere the loop gain is above 0 dB. Gain margins are 16.4 to 40.3 dB.
+Power at typical is 3.20 mW at IBIAS 10 µA, 3.36 mW at 10.5 µA (the row's figure), and 3.71 mW at 10.5 µA and 1.98 V, the largest that the operating conditions allow (the `power` bench prints all three). Overshoot is read on OUT with the charge that Mf removed added back (OUT + (1/Cf)∫I_Mf dt, from Mf's own current in the run), as the corrected peak over the corrected value 3 µs after the pulse, minus one; the small negative figures say the response has no overshoot. The phase margins are read at the 0 dB crossings, and the bench would read 0 if the phase passed −180° anywhere the loop gain is above 0 dB. Gain margins are 16.4 to 40.3 dB. The `supply` bench draws IBIAS from an ideal current source with no capacitance on the pin, so its VDD-to-OUT gain holds for an IBIAS pin with negligible capacitance to VSS. Capacitance on the pin makes the gain miss 0.1 V/V at several corners (see VDD noise under the recommended operating conditions).
 
 The trim code that the calibration pulse picks is 4 at typical, 0 at slow_cold and slow_hot (cap high) and 7 at fast_cold, fast_hot and slow_hot_passives_low (cap low).
 
