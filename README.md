@@ -71,7 +71,7 @@ These figures come from one run of `.ci/run` in a clean clone with an empty HOME
     make typical    # simulates the amplifier at typical and prints its figures
     make test       # builds the sequencer, the model and the drawn cells and runs the unit tests
 
-`make signoff` runs `signoff run` on every configuration in `signoff/`, which is what CI does after the unit tests (`.ci/run`). Outside CI, `make flow` runs the sequencer through the stock OpenROAD flow, `make crossings` runs the shortest benches at the crossings of `doc/crossings.md`, `make rc-check` runs kahu_stage1 extracted with wire resistance (`doc/crossings.md`), `make histogram` starts the many-pulse histogram (it stops at 1.2 ms on this design, see the design failures) and `make datasheet` makes every run and plot of the datasheet (matplotlib is needed for the plots only).
+`make signoff` runs `signoff run` on every configuration in `signoff/`, which is what CI does after the unit tests (`.ci/run`). Outside CI, `make flow` runs the sequencer through the stock OpenROAD flow, `make crossings` runs the shortest benches at the crossings of `doc/crossings.md`, `make rc-check` runs kahu_stage1 extracted with wire resistance (`doc/crossings.md`), `make histogram` starts the many-pulse histogram and `make datasheet` makes every run and plot of the datasheet (matplotlib is needed for the plots only).
 
 ## Sign-off
 

@@ -145,7 +145,7 @@ Every row of the specification and of the project, with its limit, its figure at
 | Phase margin with RST high, 0 and 10 pF (project) | ≥ 55° | 76.6 | 66.5 | fast_hot, 10 pF | extracted core |
 | Start-up to settled output and replica | ≤ 500 µs | 60.1 | 74.3 | slow_cold | extracted core |
 | OUT 5 µs after `done`, from its baseline (project) | ≤ 5 mV | 0.59 | 0.80 | fast_hot | extracted core, sequencer in Icarus |
-| VDD-to-OUT gain, 10 kHz to 1 MHz, negligible capacitance on IBIAS (project) | ≤ 0.1 V/V | 0.048 | 0.088 | fast_hot | extracted core |
+| VDD-to-OUT gain, 10 kHz to 1 MHz, IBIAS pin with negligible capacitance to VSS (project; capacitance on the pin misses 0.1 V/V at several corners, see VDD noise) | ≤ 0.1 V/V | 0.048 | 0.088 | fast_hot | extracted core |
 | Saturation margin, idle, at 60 fC at code 4 and at the trimmed code with 300 pA, and with RST high (project) | ≥ 50 mV | 115 | 55.6 | fast_hot | extracted core |
 | Isat from the pulse decay (project) | 0.8 to 1.2 nA | 0.968 | 0.932 to 1.000 | slow_cold, fast_cold | extracted core |
 | Isat, 8 mismatch samples (project) | 0.8 to 1.2 nA | | 0.893 to 1.093 | typical | extracted core |
@@ -164,7 +164,7 @@ Every row of the specification and of the project, with its limit, its figure at
 | ENC at typical (stretch) | ≤ 300 e | 269, met | | | extracted core |
 | Rise time (stretch) | ≤ 150 ns | 90.9 | 135.4, met | fast_hot | extracted core |
 
-Power at typical is 3.20 mW at IBIAS 10 µA, 3.36 mW at 10.5 µA (the row's figure), and 3.71 mW at 10.5 µA and 1.98 V, the largest that the operating conditions allow (the `power` bench prints all three). Overshoot is read on OUT with the charge that Mf removed added back (OUT + (1/Cf)∫I_Mf dt, from Mf's own current in the run), as the corrected peak over the corrected value 3 µs after the pulse, minus one; the small negative figures say the response has no overshoot. The phase margins are read at the 0 dB crossings, and the bench would read 0 if the phase passed −180° anywhere the loop gain is above 0 dB. Gain margins are 16.4 to 40.3 dB. The `supply` bench draws IBIAS from an ideal current source with no capacitance on the pin, so its VDD-to-OUT gain holds for an IBIAS pin with negligible capacitance to VSS. Capacitance on the pin makes the gain miss 0.1 V/V at several corners (see VDD noise under the recommended operating conditions).
+Power at typical is 3.20 mW at IBIAS 10 µA, 3.36 mW at 10.5 µA (the row's figure), and 3.71 mW at 10.5 µA and 1.98 V, the largest that the operating conditions allow (the `power` bench prints all three). Overshoot is read on OUT with the charge that Mf removed added back (OUT + (1/Cf)∫I_Mf dt, from Mf's own current in the run), as the corrected peak over the corrected value 3 µs after the pulse, minus one; the small negative figures say the response has no overshoot. The phase margins are read at the 0 dB crossings, and the bench would read 0 if the phase passed −180° anywhere the loop gain is above 0 dB. Gain margins are 16.4 to 40.3 dB.
 
 The trim code that the calibration pulse picks is 4 at typical, 0 at slow_cold and slow_hot (cap high) and 7 at fast_cold, fast_hot and slow_hot_passives_low (cap low).
 
